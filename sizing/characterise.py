@@ -84,7 +84,7 @@ def read_deck(offsets, corner="tt"):
         lines.append(f"xcol{column} bl{column} sl {wordlines} vdda 0 otp_column")
         lines.append(f"vsense{column} bl{column} sense{column} 0")
         lines.append(f"xsense{column} sense{column} sense{column} 0 0 sky130_fd_pr__nfet_01v8 "
-                     "w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+                     "w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58")
     lines.append("")
     for index, column in enumerate(COLUMNS):
         for row in range(ROWS):

@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
-LENGTHS = [0.15, 0.5, 1, 2, 2.5, 4, 10, 12]
+LENGTHS = [0.15, 0.5, 1, 2, 2.5, 4, 7, 8, 10, 12]
 WIDTH = 2
 VDS = 0.9
 STEP = 0.005
@@ -102,10 +102,10 @@ def main(argv=None):
     folder = Path(args.out)
     for current in (0.2e-6, 0.72e-6, 2e-6):
         cell = lookup(folder / "gmid_pfet_01v8.csv", 4, current / 2)
-        nmos = lookup(folder / "gmid_nfet_01v8.csv", 2.5, current / 4)
-        pmos = lookup(folder / "gmid_pfet_01v8.csv", 12, current / 2)
+        nmos = lookup(folder / "gmid_nfet_01v8.csv", 8, current / 4)
+        pmos = lookup(folder / "gmid_pfet_01v8.csv", 7, current / 3.5)
         print(f"at {current * 1e6:.2f} ua: floating gate 2/4 {cell:.1f}/v, "
-              f"sense nfet 4/2.5 {nmos:.1f}/v, pfet 2/12 {pmos:.1f}/v")
+              f"sense nfet 4/8 {nmos:.1f}/v, pfet 3.5/7 {pmos:.1f}/v")
 
 if __name__ == "__main__":
     main()

@@ -1,0 +1,208 @@
+readpath, one data column against the reference column, with the phases of its own timing unit
+.include $ROOT/cells/timing_unit.spice
+.include $ROOT/cells/otp_column.spice
+.include $ROOT/cells/column_mux.spice
+.include $ROOT/cells/sense_amp.spice
+.include $ROOT/tests/cases/stored_state.inc
+
+* sequence until the timing unit's own phase widths replace it
+.param tpre=200n tsae=250n tgap=20n tper=490n
+.param ton=0.5u edge=2n
+
+vdda vdda 0 {vdd}
+
+* timing unit, for vbn and its phase widths
+vtrst trst_s 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0)
+rtrst trst_s trst 1k
+rtdone tdone 0 1k
+xtiming trst tdone tpre_o tsae_o tclk vbn vdda 0 timing_unit
+* loads of pre and sae in the macro
+ctpre tpre_o 0 20f
+ctsae tsae_o 0 20f
+ctclk tclk 0 5f
+
+* temperature and the kit's res_xhigh_po sheet resistance, for the temperature coefficient that ngspice drops
+btemp ntemp 0 v=temper
+rtemp ntemp 0 1meg
+vrsheet nrsheet 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
+rrsheet nrsheet 0 1meg
+
+* sequence, with the data column deselected for three bit periods before each read:
+* row 3 (virgin, shifted) read in cycle 3, row 12 (programmed, shifted) in cycle 7
+vrow3 row3_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {ton+4*tper} {vdd} {ton+4*tper+edge} 0)
+rrow3 row3_s row3 1k
+vrow12 row12_s 0 pwl(0 0 {ton+4*tper} 0 {ton+4*tper+edge} {vdd})
+rrow12 row12_s row12 1k
+vc0 c0_s 0 pwl(0 0 {ton+3*tper} 0 {ton+3*tper+edge} {vdd} {ton+4*tper} {vdd} {ton+4*tper+edge} 0 {ton+7*tper} 0 {ton+7*tper+edge} {vdd})
+rc0 c0_s c0 1k
+vc1 c1_s 0 pwl(0 {vdd} {ton+3*tper} {vdd} {ton+3*tper+edge} 0 {ton+4*tper} 0 {ton+4*tper+edge} {vdd} {ton+7*tper} {vdd} {ton+7*tper+edge} 0)
+rc1 c1_s c1 1k
+vpre pre_s 0 pulse(0 {vdd} {ton} {edge} {edge} {tpre-edge} {tper})
+rpre pre_s pre 1k
+vsae sae_s 0 pulse(0 {vdd} {ton+tpre+tgap} {edge} {edge} {tsae-edge} {tper})
+rsae sae_s sae 1k
+
+* wordline rail as row_drivers builds it, a diode of the floating-gate length on a vbn mirror
+xrail wlr wlr vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink wlr vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcrail wlr 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xslsw sl rdenb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vrdenb rdenb_s 0 pwl(0 {vdd} {ton} {vdd} {ton+edge} 0)
+rrdenb rdenb_s rdenb 1k
+
+* drivers of the two rows read, every other wordline idle at vdda
+xup3 wl3 row3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn3 wl3 row3 wlr 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup12 wl12 row12 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn12 wl12 row12 wlr 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* the data column, its reference, and the column read before it
+xdata bl0 sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vdda vdda vdda vdda 0 otp_column
+xref blr sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vdda vdda vdda vdda 0 otp_column
+xnext bl1 sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vdda vdda vdda vdda 0 otp_column
+
+* the two other columns of the mux as one programmed column, so the shared park level sits high
+xother blo sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vdda vdda vdda vdda 0 otp_column
+xmux c0 c1 0 0 bl0 bl1 blo blo blr sin sref vdda 0 column_mux
+xsense sin sref pre sae dout vdda 0 sense_amp
+
+* stored state: the targets on rows 3 and 12, every other data cell programmed so that it leaks most
+.ic v(xdata.fg0)={vdd + fg_prog} v(xref.fg0)={vdd + fg_ref} v(xnext.fg0)={vdd + fg_virgin}
+.ic v(xother.fg0)={vdd + fg_prog}
+.ic v(xdata.fg1)={vdd + fg_prog} v(xref.fg1)={vdd + fg_ref} v(xnext.fg1)={vdd + fg_virgin}
+.ic v(xother.fg1)={vdd + fg_prog}
+.ic v(xdata.fg2)={vdd + fg_prog} v(xref.fg2)={vdd + fg_ref} v(xnext.fg2)={vdd + fg_virgin}
+.ic v(xother.fg2)={vdd + fg_prog}
+.ic v(xdata.fg3)={vdd + fg_virgin_shift} v(xref.fg3)={vdd + fg_ref} v(xnext.fg3)={vdd + fg_virgin}
+.ic v(xother.fg3)={vdd + fg_prog}
+.ic v(xdata.fg4)={vdd + fg_prog} v(xref.fg4)={vdd + fg_ref} v(xnext.fg4)={vdd + fg_virgin}
+.ic v(xother.fg4)={vdd + fg_prog}
+.ic v(xdata.fg5)={vdd + fg_prog} v(xref.fg5)={vdd + fg_ref} v(xnext.fg5)={vdd + fg_virgin}
+.ic v(xother.fg5)={vdd + fg_prog}
+.ic v(xdata.fg6)={vdd + fg_prog} v(xref.fg6)={vdd + fg_ref} v(xnext.fg6)={vdd + fg_virgin}
+.ic v(xother.fg6)={vdd + fg_prog}
+.ic v(xdata.fg7)={vdd + fg_prog} v(xref.fg7)={vdd + fg_ref} v(xnext.fg7)={vdd + fg_virgin}
+.ic v(xother.fg7)={vdd + fg_prog}
+.ic v(xdata.fg8)={vdd + fg_prog} v(xref.fg8)={vdd + fg_ref} v(xnext.fg8)={vdd + fg_virgin}
+.ic v(xother.fg8)={vdd + fg_prog}
+.ic v(xdata.fg9)={vdd + fg_prog} v(xref.fg9)={vdd + fg_ref} v(xnext.fg9)={vdd + fg_virgin}
+.ic v(xother.fg9)={vdd + fg_prog}
+.ic v(xdata.fg10)={vdd + fg_prog} v(xref.fg10)={vdd + fg_ref} v(xnext.fg10)={vdd + fg_virgin}
+.ic v(xother.fg10)={vdd + fg_prog}
+.ic v(xdata.fg11)={vdd + fg_prog} v(xref.fg11)={vdd + fg_ref} v(xnext.fg11)={vdd + fg_virgin}
+.ic v(xother.fg11)={vdd + fg_prog}
+.ic v(xdata.fg12)={vdd + fg_prog_shift} v(xref.fg12)={vdd + fg_ref} v(xnext.fg12)={vdd + fg_virgin}
+.ic v(xother.fg12)={vdd + fg_prog}
+.ic v(xdata.fg13)={vdd + fg_prog} v(xref.fg13)={vdd + fg_ref} v(xnext.fg13)={vdd + fg_virgin}
+.ic v(xother.fg13)={vdd + fg_prog}
+.ic v(xdata.fg14)={vdd + fg_prog} v(xref.fg14)={vdd + fg_ref} v(xnext.fg14)={vdd + fg_virgin}
+.ic v(xother.fg14)={vdd + fg_prog}
+.ic v(xdata.fg15)={vdd + fg_prog} v(xref.fg15)={vdd + fg_ref} v(xnext.fg15)={vdd + fg_virgin}
+.ic v(xother.fg15)={vdd + fg_prog}
+
+.control
+save v(vdda) v(tpre_o) v(tsae_o) v(tclk) v(ntemp) v(nrsheet) v(sin) v(dout)
+
+* phase widths of the timing unit at this corner and sample
+tran 10n 5u
+let half = v(vdda)[0]/2
+meas tran tc2 when v(tclk)=$&half rise=2
+meas tran tc4 when v(tclk)=$&half rise=4
+meas tran tpf when v(tpre_o)=$&half fall=1 from=$&tc2
+meas tran tsr when v(tsae_o)=$&half rise=1 from=$&tc2
+meas tran tsf when v(tsae_o)=$&half fall=1 from=$&tsr
+let period = (tc4 - tc2)/2
+let precharge = tpf - tc2
+let evaluate = tsf - tsr
+let gap = (period - precharge - evaluate)/2
+
+* real phases are shorter where R(T) < R(25 C); the kit gives tc1 = -1.47e-3 - 5e-7 rsheet and tc2 = 2.7e-6
+let rsheet = v(nrsheet)[0]
+let dt = v(ntemp)[0] - 25
+let derate = 1 + (-1.47e-3 - 5e-7*rsheet)*dt + 2.7e-6*dt*dt
+if derate > 1
+  let derate = 1
+end
+print rsheet derate
+let tpre_d = precharge*derate
+let tsae_d = evaluate*derate
+let tgap_d = gap*derate
+let tper_d = period*derate
+let vd = v(vdda)[0]
+let ton = 0.5u
+let edge = 2n
+let tone = ton + edge
+let tsae_on = ton + tpre_d + tgap_d
+let tpre_w = tpre_d - edge
+let tsae_w = tsae_d - edge
+let t3 = ton + 3*tper_d
+let t3e = t3 + edge
+let t4 = ton + 4*tper_d
+let t4e = t4 + edge
+let t7 = ton + 7*tper_d
+let t7e = t7 + edge
+let tstop = ton + 8*tper_d + 50n
+* vectors stay with their plot, so the times cross to the next run as variables
+set tpre_d = $&tpre_d
+set tsae_d = $&tsae_d
+set tgap_d = $&tgap_d
+set tper_d = $&tper_d
+alter @vpre[pulse] = [ 0 $&vd $&ton $&edge $&edge $&tpre_w $&tper_d ]
+alter @vsae[pulse] = [ 0 $&vd $&tsae_on $&edge $&edge $&tsae_w $&tper_d ]
+alter @vrow3[pwl] = [ 0 0 $&ton 0 $&tone $&vd $&t4 $&vd $&t4e 0 ]
+alter @vrow12[pwl] = [ 0 0 $&t4 0 $&t4e $&vd ]
+alter @vc0[pwl] = [ 0 0 $&t3 0 $&t3e $&vd $&t4 $&vd $&t4e 0 $&t7 0 $&t7e $&vd ]
+alter @vc1[pwl] = [ 0 $&vd $&t3 $&vd $&t3e 0 $&t4 0 $&t4e $&vd $&t7 $&vd $&t7e 0 ]
+* the timing unit now only biases the rail, and reset keeps it quiet with its bias running
+alter @vtrst[pwl] = [ 0 $&vd 1 $&vd ]
+
+* the read
+* the sense latch nodes hold a few fC, under the default chgtol
+option chgtol=1e-15
+tran 10n $&tstop
+let half = v(vdda)[0]/2
+let tpre_d = $tpre_d
+let tsae_d = $tsae_d
+let tgap_d = $tgap_d
+let tper_d = $tper_d
+let t3 = 0.5u + 3*tper_d
+let t7 = 0.5u + 7*tper_d
+let tv = 0.5u + 4*tper_d + 5n
+let tp = 0.5u + 8*tper_d + 5n
+meas tran dout_virgin find v(dout) at=$&tv
+meas tran dout_programmed find v(dout) at=$&tp
+let wrong_reads = (dout_virgin gt half) + (dout_programmed lt half)
+print wrong_reads
+
+* settling of sin within precharge after each column select, to 5 mV of its level at the end of evaluate
+* the decision kicks sin by a few mV during evaluate, which the window leaves out
+let settle_slack_ns = 1e9
+foreach tsel $&t3 $&t7
+  let tend = $tsel + tpre_d + tgap_d + tsae_d
+  let tpre_end = $tsel + tpre_d
+  meas tran sin_end find v(sin) at=$&tend
+  meas tran sin_pre find v(sin) at=$&tpre_end
+  if abs(sin_pre - sin_end) > 5m
+    let tpre_end = tend
+  end
+  let outside = (abs(v(sin) - sin_end) gt 5m) and (time ge $tsel) and (time le tpre_end)
+  let n = length(time)
+  let last = 0
+  let k = 0
+  while k < n
+    if outside[k] > 0
+      let last = time[k]
+    end
+    let k = k + 1
+  end
+  if last < $tsel
+    let last = $tsel
+  end
+  let slack = (tpre_d - (last - $tsel))*1e9
+  if slack < settle_slack_ns
+    let settle_slack_ns = slack
+  end
+end
+print settle_slack_ns
+.endc
+.end

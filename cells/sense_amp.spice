@@ -1,0 +1,66 @@
+.subckt sense_amp sin sref pre sae dout vdda vssa
+
+* data input diode and mirror
+* 4/8 holds the bitline at 0.60 to 0.71 v over corners, so the column pass gate keeps its overdrive.
+* its gm/id (12 /v at 1 ua, tt) is about twice the floating-gate device's, so the area goes up to
+* 32 um2 to keep each device's mismatch, referred to the floating gate, at 1.1 mv
+xnd sin sin vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnm dm sin vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xne dec sae dm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* outside evaluate the mirrored current is dumped to vdda, so dm never collapses to vssa.
+* a collapsed dm drives xnm into triode, and its channel charge then kicks sin by tens of mv
+* as soon as sae closes
+xndump vdda saeb dm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reference input diode and mirror
+* same devices as the data side; the reference branch runs whenever a row is read,
+* because the pmos mirror gate below would take longer than a precharge phase to settle from off
+xnrd sref sref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnrm pg sref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos mirror of the reference current
+* 3.5/7 puts 24.5 um2 in each device (5.86 mv um gives 1.2 mv sigma each) at the floating-gate
+* device's w/l, so it runs at the same gm/id and leaves pg at least 0.4 v of nfet headroom at 1.5 v.
+* a 2/12 pair needed 1.47 v of vsg at sf_cold and pulled pg to vssa
+xpd pg pg vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=7 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xpm pe pg vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=7 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* switched with sae like the data side, so dec holds still while the latch closes.
+* left on, the reference current lifted dec by 0.8 v in the 6 ns before precharge and
+* the latch sometimes took the new level
+xpe dec saeb pe vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* precharge of the decision node to vdda
+* a virgin cell then leaves dec where it is, and a programmed one pulls it down by icell - iref
+xpre dec preb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpi preb pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xni preb pre vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* decision inverter
+* long nfet moves the threshold up, so a programmed cell needs less swing on dec
+xpd1 decb dec vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnd1 decb dec vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output latch, transparent while sae is high
+xpsi saeb sae vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnsi saeb sae vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtn decb sae q vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtp decb saeb q vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpq qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnq qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* clocked feedback inverter, off while the latch is transparent
+* the clocked devices sit at the rails. with them next to q, the stack node left over from the
+* previous bit shared its charge with q as sae fell and flipped the latch
+xpf1 pf sae vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpf2 q qb pf vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnf2 q qb nf vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnf1 nf saeb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output driver
+xpo dout qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.26 ps=2.26
+xno dout qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire loads
+* dec is kept short, about 10 um at 0.1 ff/um; dout runs about 50 um to the logic
+cwdec dec vssa 1f
+cwdout dout vssa 5f
+.ends
