@@ -42,9 +42,6 @@ save v(vdda) v(reset) v(done) v(after) v(inv) i(vdda) v(xmacro.pre) v(xmacro.sae
 + v(word34) v(word35) v(word36) v(word37) v(word38) v(word39) v(word40) v(word41) v(word42) v(word43) v(word44)
 + v(word45) v(word46) v(word47) v(word48) v(word49) v(word50) v(word51) v(word52) v(word53) v(word54) v(word55)
 + v(word56) v(word57) v(word58) v(word59) v(word60) v(word61) v(word62) v(word63)
-* the sense latch nodes hold a few fC, under the default chgtol, and without this the step
-* control let a single 4 ns step carry sae through its fall and flip the latch
-option chgtol=1e-15
 stop when v(after) > 6
 tran 20n 150u
 

@@ -104,7 +104,9 @@ xsense sin sref pre sae dout vdda 0 sense_amp
 save v(vdda) v(tpre_o) v(tsae_o) v(tclk) v(ntemp) v(nrsheet) v(sin) v(dout)
 
 * phase widths of the timing unit at this corner and sample
-tran 10n 5u
+* a 10 ns step let the current-starved ramps overshoot their switching points, and in one
+* mismatch sample at ff_hot gave a spurious clk edge
+tran 2n 5u
 let half = v(vdda)[0]/2
 meas tran tc2 when v(tclk)=$&half rise=2
 meas tran tc4 when v(tclk)=$&half rise=4
@@ -157,8 +159,6 @@ alter @vc1[pwl] = [ 0 $&vd $&t3 $&vd $&t3e 0 $&t4 0 $&t4e $&vd $&t7 $&vd $&t7e 0
 alter @vtrst[pwl] = [ 0 $&vd 1 $&vd ]
 
 * the read
-* the sense latch nodes hold a few fC, under the default chgtol
-option chgtol=1e-15
 tran 10n $&tstop
 let half = v(vdda)[0]/2
 let tpre_d = $tpre_d

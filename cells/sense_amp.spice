@@ -41,19 +41,19 @@ xpd1 decb dec vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xnd1 decb dec vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output latch, transparent while sae is high
+* q holds the decision on its own capacitance, with no feedback. the sequencer samples dout at the
+* next rise of pre, 5 to 16 ns after sae falls, and a node with only one stable state cannot be
+* thrown to the wrong one while sae switches. a clocked feedback latch here lost its state in the
+* whole-circuit runs
 xpsi saeb sae vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnsi saeb sae vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtn decb sae q vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtp decb saeb q vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about 8 ff of gate, so the switch's charge injection and junction leakage move q little
+* before the sample
+xhold vssa q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpq qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnq qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* clocked feedback inverter, off while the latch is transparent
-* the clocked devices sit at the rails. with them next to q, the stack node left over from the
-* previous bit shared its charge with q as sae fell and flipped the latch
-xpf1 pf sae vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpf2 q qb pf vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnf2 q qb nf vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnf1 nf saeb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output driver
 xpo dout qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.26 ps=2.26
