@@ -1,9 +1,10 @@
 .subckt sense_amp sin sref pre sae dout vdda vssa
 
 * data input diode and mirror
-* 4/8 holds the bitline at 0.60 to 0.71 v over corners, so the column pass gate keeps its overdrive.
-* its gm/id (12 /v at 1 ua, tt) is about twice the floating-gate device's, so the area goes up to
-* 32 um2 to keep each device's mismatch, referred to the floating gate, at 1.1 mv
+* 4/8 holds sin at 0.60 to 0.71 v at 1 ua over corners, so the column switch keeps its drive.
+* its gm/id is 1.7 to 1.8 times the floating-gate device's (sizing tables, 0.72 and 2 ua, tt),
+* so the area goes up to 32 um2 to keep each device's mismatch, referred to the floating gate,
+* at about 1.1 mv
 xnd sin sin vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnm dm sin vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xne dec sae dm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

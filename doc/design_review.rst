@@ -28,7 +28,7 @@ First review
    * - R3
      - The mismatch budget left out the PMOS mirror of the reference branch. With a 10 um2 PMOS pair sigma reaches 4.47 mV and the margin 3.4 sigma, about a 4% chance of a wrong read per corner over 50 samples.
      - weakens read_margin
-     - The PMOS mirror devices are 3.5/7, 24.5 um2 each at the floating-gate device's W/L, so they run at its gm/ID. The NMOS sense diodes and mirrors depart from the plan's rule that no sense mirror runs at a higher gm/ID than the floating-gate device. With w=1 l=10 devices, which keep that rule (about 5 /V against 6.6 /V for the floating-gate device at 1 uA, tt), the sense input sits at 0.85 to 1.07 V, and the column switch loses its drive at a 1.5 V supply. They are 4/8 instead, at 12 /V and 32 um2 each, which holds the sense input at 0.60 to 0.71 V and keeps each device's mismatch, referred to the floating gate, at 1.1 mV as the plan's 10 um2 devices would have.
+     - The PMOS mirror devices are 3.5/7, 24.5 um2 each at the floating-gate device's W/L, so they run at its gm/ID. The NMOS sense diodes and mirrors depart from the plan's rule that no sense mirror runs at a higher gm/ID than the floating-gate device. With w=1 l=10 devices, which keep that rule (about 5 /V against 6.6 /V for the floating-gate device at 1 uA, tt), the sense input sits at 0.85 to 1.07 V, and the column switch loses its drive at a 1.5 V supply. They are 4/8 instead, at 1.7 to 1.8 times the floating-gate device's gm/ID (gm/ID tables at 0.72 and 2 uA, tt) and 32 um2 each, which holds the sense input at 0.60 to 0.71 V and keeps each device's mismatch, referred to the floating gate, at 1.1 mV as the plan's 10 um2 devices would have.
      - read_margin (``readpath.wrong_reads``, 50 samples at five corners)
    * - R4
      - ngspice drops the temperature coefficient of res_xhigh_po. At the high resistor corner R(-40 C) is 1.182 times R(25 C), so a 68 us simulated load becomes 80.4 us in silicon, and at 105 C a 100 ns precharge becomes 83 ns.
