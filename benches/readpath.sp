@@ -186,15 +186,7 @@ foreach tsel $&t3 $&t7
     let tpre_end = tend
   end
   let outside = (abs(v(sin) - sin_end) gt 5m) and (time ge $tsel) and (time le tpre_end)
-  let n = length(time)
-  let last = 0
-  let k = 0
-  while k < n
-    if outside[k] > 0
-      let last = time[k]
-    end
-    let k = k + 1
-  end
+  let last = vecmax(time * outside)
   if last < $tsel
     let last = $tsel
   end
