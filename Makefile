@@ -5,6 +5,7 @@ CONFIG := signoff/maaload.toml
 all: load
 
 include rtl/build.mk
+include layout/layout.mk
 
 load: rtl
 	signoff sim $(CONFIG) load --corner tt --at inverse=0

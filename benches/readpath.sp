@@ -64,7 +64,7 @@ xnext bl1 sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vdd
 * the two other columns of the mux as one programmed column, so the shared park level sits high
 xother blo sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vdda vdda vdda vdda 0 otp_column
 xmux c0 c1 0 0 bl0 bl1 blo blo blr sin sref vdda 0 column_mux
-xsense sin sref pre sae dout vdda 0 sense_amp
+xsense sin sref pre sae 0 dout vdda 0 sense_amp
 
 * stored state: the targets on rows 3 and 12, every other data cell programmed so that it leaks most
 .ic v(xdata.fg0)={vdd + fg_prog} v(xref.fg0)={vdd + fg_ref} v(xnext.fg0)={vdd + fg_virgin}

@@ -1,4 +1,4 @@
-.subckt sense_amp sin sref pre sae dout vdda vssa
+.subckt sense_amp sin sref pre sae done dout vdda vssa
 
 * data input diode and mirror
 * 4/8 holds sin at 0.60 to 0.71 v at 1 ua over corners, so the column switch keeps its drive.
@@ -53,6 +53,9 @@ xtp decb saeb q vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * about 8 ff of gate, so the switch's charge injection and junction leakage move q little
 * before the sample
 xhold vssa q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* after done nothing drives q, which would leak to mid-rail within milliseconds and draw
+* shoot-through current, so done parks it at vssa. done rises only after the last sample
+xparkq q done vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpq qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnq qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
