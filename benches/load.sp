@@ -1,5 +1,5 @@
 maaload whole circuit, one load after the shortest reset from the state that done leaves
-.param treset_min=2u
+.param treset_min=3u
 
 .include $ROOT/cells/maaload.spice
 .include $ROOT/benches/sequencer.inc

@@ -4,10 +4,12 @@ row drivers switching rows under five columns of wordline load
 .include $ROOT/tests/cases/word_pattern.inc
 .param inverse=0
 
-* bias starts at tb, read enable at ten, then a row change every four bits
-* the measures below repeat these times, so change both together
-.param tb=0.3u ten=4.3u bit=0.6u
-.param trow={4*bit}
+* the rails start parked at vssa, as done leaves them, and the bias starts at tb. read enable and
+* the first row follow after exactly the minimum reset, then a row change every four bits, each
+* tlag after the rise of pre as the sequencer gives it. the measures below repeat these times,
+* so change both together
+.param tb=0.3u treset_min=3u bit=0.6u tpre=125n tlag=3n
+.param ten={tb + treset_min} trow={4*bit}
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
@@ -32,21 +34,27 @@ xbias_diode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xbias_park vbn done 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbias_decap 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvbn vbn 0 5f
+.ic v(vbn)=0 v(xmacro.xrow.wlr)=0 v(xmacro.xrow.wlc)=0
+
+* precharge of the shortest allowed width in every bit, high through the reset
+vpre presource 0 pulse({vdd} 0 {ten + tpre} 2n 2n {bit - tpre - 2n} {bit})
+rpre presource pre 1k
+cpre pre 0 20f
 
 * read enable and rows 0 to 3 in turn, through kit buffers on vccd, 5 ns edges through 1 kohm
 ven ensource 0 pwl(0 0 {ten} 0 {ten + 5n} {vccd})
 ren ensource enin 1k
 xbuf_en enin 0 0 vccd vccd rd_en sky130_fd_sc_hd__buf_2
-vrow0 rowsource0 0 pwl(0 {vccd} {ten + trow} {vccd} {ten + trow + 5n} 0)
+vrow0 rowsource0 0 pwl(0 0 {ten} 0 {ten + 5n} {vccd} {ten + trow + tlag} {vccd} {ten + trow + tlag + 5n} 0)
 rrow0 rowsource0 rowin0 1k
 xbuf_row0 rowin0 0 0 vccd vccd row0 sky130_fd_sc_hd__buf_2
-vrow1 rowsource1 0 pwl(0 0 {ten + 1*trow} 0 {ten + 1*trow + 5n} {vccd} {ten + 2*trow} {vccd} {ten + 2*trow + 5n} 0)
+vrow1 rowsource1 0 pwl(0 0 {ten + 1*trow + tlag} 0 {ten + 1*trow + tlag + 5n} {vccd} {ten + 2*trow + tlag} {vccd} {ten + 2*trow + tlag + 5n} 0)
 rrow1 rowsource1 rowin1 1k
 xbuf_row1 rowin1 0 0 vccd vccd row1 sky130_fd_sc_hd__buf_2
-vrow2 rowsource2 0 pwl(0 0 {ten + 2*trow} 0 {ten + 2*trow + 5n} {vccd} {ten + 3*trow} {vccd} {ten + 3*trow + 5n} 0)
+vrow2 rowsource2 0 pwl(0 0 {ten + 2*trow + tlag} 0 {ten + 2*trow + tlag + 5n} {vccd} {ten + 3*trow + tlag} {vccd} {ten + 3*trow + tlag + 5n} 0)
 rrow2 rowsource2 rowin2 1k
 xbuf_row2 rowin2 0 0 vccd vccd row2 sky130_fd_sc_hd__buf_2
-vrow3 rowsource3 0 pwl(0 0 {ten + 3*trow} 0 {ten + 3*trow + 5n} {vccd} {ten + 4*trow} {vccd} {ten + 4*trow + 5n} 0)
+vrow3 rowsource3 0 pwl(0 0 {ten + 3*trow + tlag} 0 {ten + 3*trow + tlag + 5n} {vccd} {ten + 4*trow + tlag} {vccd} {ten + 4*trow + tlag + 5n} 0)
 rrow3 rowsource3 rowin3 1k
 xbuf_row3 rowin3 0 0 vccd vccd row3 sky130_fd_sc_hd__buf_2
 vrow4 rowsource4 0 0
@@ -87,49 +95,56 @@ rrow15 rowsource15 rowin15 1k
 xbuf_row15 rowin15 0 0 vccd vccd row15 sky130_fd_sc_hd__buf_2
 
 * row drivers with the four data columns and the reference column, bitlines on sense-input diodes
-.subckt wordline_load row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en vbn vdda vssa
-xrow row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en vbn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda vssa row_drivers
+.subckt wordline_load row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre vbn vdda vssa
+xrow row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre vbn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda vssa row_drivers
 xcol0 bl0 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
-xsense0 bl0 bl0 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense0 bl0 bl0 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcol1 bl1 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
-xsense1 bl1 bl1 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense1 bl1 bl1 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcol2 bl2 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
-xsense2 bl2 bl2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense2 bl2 bl2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcol3 bl3 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
-xsense3 bl3 bl3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsense3 bl3 bl3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcolr blr sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
-xsenser blr blr vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsenser blr blr vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
-xmacro row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en vbn vdda 0 wordline_load
+xmacro row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre vbn vdda 0 wordline_load
 
 .control
-save v(vdda) i(vdda) v(vbn) v(xmacro.xrow.wlr) v(xmacro.wl1) v(xmacro.sl)
-tran 10n 14u
+save v(vdda) i(vdda) v(vbn) v(xmacro.xrow.wlr) v(xmacro.xrow.wlc) v(xmacro.wl1) v(xmacro.sl)
+tran 10n 13.3u
 let vd = v(vdda)[0]
 let wlr = v(xmacro.xrow.wlr)
-let t_enable = 4.3u
+let t_enable = 3.3u
 let t_row = 2.4u
 
 * read level, selectline drop during the read and the rail current while rd_en is low
 let from = t_enable + 2*t_row - 0.5u
 let to = t_enable + 2*t_row - 0.1u
 meas tran wlr_read avg v(xmacro.xrow.wlr) from=$&from to=$&to
+meas tran wlc_read avg v(xmacro.xrow.wlc) from=$&from to=$&to
 meas tran sl_read avg v(xmacro.sl) from=$&from to=$&to
-let from = t_enable - 0.5u
+let from = t_enable - 0.3u
 let to = t_enable - 0.1u
 meas tran rail avg i(vdda) from=$&from to=$&to
 let vr_v = vd - wlr_read
 let sl_drop_mv = (vd - sl_read)*1000
+let wlc_offset_mv = (wlc_read - wlr_read)*1000
 let rail_ua = -rail*1e6
-print vr_v sl_drop_mv rail_ua
+print vr_v sl_drop_mv wlc_offset_mv rail_ua
 
-* start of the rail from its park at vssa
-* from vbn leaving 0 until wlr stays within 5 mv of the read level, which it must reach before rd_en
+* start of both rails from their park at vssa
+* from vbn leaving 0 until wlr stays within 5 mv of the read level, which it must reach before rd_en,
+* and the coarse rail's distance from it when rd_en rises
 meas tran biased when v(vbn)=0.01 rise=1
 let outside = (abs(wlr - wlr_read) gt 0.005) or (time gt t_enable)
 meas tran started when outside=0.5 fall=last
 let wlr_start_us = (started - biased)*1e6
-print wlr_start_us
+let at = t_enable - 10n
+meas tran wlr_enable find v(xmacro.xrow.wlr) at=$&at
+meas tran wlc_enable find v(xmacro.xrow.wlc) at=$&at
+let wlc_enable_mv = (wlc_enable - wlr_enable)*1000
+print wlr_start_us wlc_enable_mv
 
 * wordline 1 edges, 10 to 90 percent between vdda and its read level
 let select = t_enable + t_row
@@ -145,12 +160,12 @@ let wl_fall_ns = (fall_end - fall_start)*1e9
 let wl_rise_ns = (rise_end - rise_start)*1e9
 print wl_fall_ns wl_rise_ns
 
-* rail step and settling at the three row changes, each against wlr at the end of its row
-* settled means within 1 mv, which holds the floating gates to 0.6 mv at k = 0.55
+* rail step and settling at the first row after rd_en and at the three row changes, each against
+* wlr at the end of its row. settled means within 1 mv, which holds the floating gates to 0.6 mv at k = 0.55
 let wlr_step_mv = 0
 let wlr_settle_ns = 0
-let change = 1
-repeat 3
+let change = 0
+repeat 4
   let t_change = t_enable + change*t_row
   let t_end = t_change + t_row - 10n
   meas tran settled find v(xmacro.xrow.wlr) at=$&t_end

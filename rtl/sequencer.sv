@@ -25,12 +25,12 @@ module sequencer (
         end
     end
 
-    // column-fast decode, parks at row 0 and column 0 after the count wraps
-    assign row = 16'd1 << count[5:2];
-    assign col = 4'd1 << count[1:0];
-
     // rd_en from reset and the done flop only, to keep it glitch-free
     assign rd_en = ~reset & ~done;
+
+    // column-fast decode; no row is selected outside the load, so every wordline stays high
+    assign row = rd_en ? 16'd1 << count[5:2] : 16'd0;
+    assign col = 4'd1 << count[1:0];
 
     // trims see the untrimmed zero word until the last bit is in
     assign word = done ? bits : 64'd0;

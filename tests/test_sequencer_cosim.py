@@ -67,10 +67,15 @@ def value_at(time, values, moment):
     return values[i] + fraction * (values[i + 1] - values[i])
 
 
-def one_hot(waves, names, moment):
+def high_outputs(waves, names, moment):
     high = [i for i, name in enumerate(names) if value_at(waves["time"], waves[name], moment) > HALF]
     low = [i for i, name in enumerate(names) if value_at(waves["time"], waves[name], moment) < LOW]
     assert len(high) + len(low) == len(names), f"{names[0][:3]} outputs between levels at {moment:.4g} s"
+    return high
+
+
+def one_hot(waves, names, moment):
+    high = high_outputs(waves, names, moment)
     assert len(high) == 1, f"{names[0][:3]} outputs {high} high at {moment:.4g} s"
     return high[0]
 
@@ -156,12 +161,13 @@ def test_rd_en(waves, events):
 
 
 def test_row_column_order(waves, events):
-    assert one_hot(waves, ROWS, events["release"] - 50e-9) == 0
+    assert high_outputs(waves, ROWS, events["release"] - 50e-9) == [], "a row is selected during reset"
     assert one_hot(waves, COLUMNS, events["release"] - 50e-9) == 0
+    assert one_hot(waves, ROWS, events["release"] + 50e-9) == 0
     for bit, edge in enumerate(events["edges"][:64]):
         moment = edge - 50e-9
         assert (one_hot(waves, ROWS, moment), one_hot(waves, COLUMNS, moment)) == divmod(bit, 4), f"bit {bit}"
-    assert one_hot(waves, ROWS, waves["time"][-2]) == 0
+    assert high_outputs(waves, ROWS, waves["time"][-2]) == [], "a row is selected after done"
     assert one_hot(waves, COLUMNS, waves["time"][-2]) == 0
 
 
