@@ -1,72 +1,22 @@
 .subckt otp_column bl sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa
 
 * bit cells
-* access 2/0.25 sees over 1 v of vsg at the read level, so the floating-gate device alone sets the read current
-* floating gate 2/4 puts 8 um2 under the gate for 2.1 mv of vth sigma
-* coupling 5/3 sits in depletion at the read level and gives k of 0.35 (programmed) to 0.55 (virgin) there at tt
-xaccess0 a0 wl0 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat0 bl fg0 a0 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple0 wl0 fg0 wl0 wl0 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess1 a1 wl1 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat1 bl fg1 a1 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple1 wl1 fg1 wl1 wl1 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess2 a2 wl2 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat2 bl fg2 a2 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple2 wl2 fg2 wl2 wl2 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess3 a3 wl3 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat3 bl fg3 a3 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple3 wl3 fg3 wl3 wl3 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess4 a4 wl4 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat4 bl fg4 a4 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple4 wl4 fg4 wl4 wl4 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess5 a5 wl5 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat5 bl fg5 a5 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple5 wl5 fg5 wl5 wl5 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess6 a6 wl6 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat6 bl fg6 a6 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple6 wl6 fg6 wl6 wl6 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess7 a7 wl7 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat7 bl fg7 a7 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple7 wl7 fg7 wl7 wl7 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess8 a8 wl8 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat8 bl fg8 a8 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple8 wl8 fg8 wl8 wl8 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess9 a9 wl9 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat9 bl fg9 a9 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple9 wl9 fg9 wl9 wl9 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess10 a10 wl10 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat10 bl fg10 a10 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple10 wl10 fg10 wl10 wl10 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess11 a11 wl11 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat11 bl fg11 a11 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple11 wl11 fg11 wl11 wl11 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess12 a12 wl12 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat12 bl fg12 a12 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple12 wl12 fg12 wl12 wl12 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess13 a13 wl13 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat13 bl fg13 a13 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple13 wl13 fg13 wl13 wl13 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess14 a14 wl14 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat14 bl fg14 a14 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple14 wl14 fg14 wl14 wl14 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-xaccess15 a15 wl15 sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfloat15 bl fg15 a15 vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcouple15 wl15 fg15 wl15 wl15 sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbit0 bl sl wl0 fg0 vdda otp_bit
+xbit1 bl sl wl1 fg1 vdda otp_bit
+xbit2 bl sl wl2 fg2 vdda otp_bit
+xbit3 bl sl wl3 fg3 vdda otp_bit
+xbit4 bl sl wl4 fg4 vdda otp_bit
+xbit5 bl sl wl5 fg5 vdda otp_bit
+xbit6 bl sl wl6 fg6 vdda otp_bit
+xbit7 bl sl wl7 fg7 vdda otp_bit
+xbit8 bl sl wl8 fg8 vdda otp_bit
+xbit9 bl sl wl9 fg9 vdda otp_bit
+xbit10 bl sl wl10 fg10 vdda otp_bit
+xbit11 bl sl wl11 fg11 vdda otp_bit
+xbit12 bl sl wl12 fg12 vdda otp_bit
+xbit13 bl sl wl13 fg13 vdda otp_bit
+xbit14 bl sl wl14 fg14 vdda otp_bit
+xbit15 bl sl wl15 fg15 vdda otp_bit
 
 * wire loads
 * the planned cell is 10 um wide and 8 um tall, so bitline and selectline run 130 um in met1 (0.15 ff/um)
@@ -106,4 +56,13 @@ cfg12 fg12 vssa 0.5f
 cfg13 fg13 vssa 0.5f
 cfg14 fg14 vssa 0.5f
 cfg15 fg15 vssa 0.5f
+.ends
+
+.subckt otp_bit bl sl wl fg vdda
+* access 2/0.25 sees over 1 v of vsg at the read level, so the floating-gate device alone sets the read current
+* floating gate 2/4 puts 8 um2 under the gate for 2.1 mv of vth sigma
+* coupling 5/3 sits in depletion at the read level and gives k of 0.35 (programmed) to 0.55 (virgin) there at tt
+xaccess a wl sl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfloat bl fg a vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcouple wl fg wl wl sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends
