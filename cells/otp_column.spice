@@ -17,45 +17,6 @@ xbit12 bl sl wl12 fg12 vdda otp_bit
 xbit13 bl sl wl13 fg13 vdda otp_bit
 xbit14 bl sl wl14 fg14 vdda otp_bit
 xbit15 bl sl wl15 fg15 vdda otp_bit
-
-* wire loads
-* the planned cell is 10 um wide and 8 um tall, so bitline and selectline run 130 um in met1 (0.15 ff/um)
-cbl bl vssa 20f
-csl sl vssa 20f
-* each wordline segment is 10 um (0.1 ff/um), with 3 ff more from its coupling well to substrate
-cwl0 wl0 vssa 4f
-cwl1 wl1 vssa 4f
-cwl2 wl2 vssa 4f
-cwl3 wl3 vssa 4f
-cwl4 wl4 vssa 4f
-cwl5 wl5 vssa 4f
-cwl6 wl6 vssa 4f
-cwl7 wl7 vssa 4f
-cwl8 wl8 vssa 4f
-cwl9 wl9 vssa 4f
-cwl10 wl10 vssa 4f
-cwl11 wl11 vssa 4f
-cwl12 wl12 vssa 4f
-cwl13 wl13 vssa 4f
-cwl14 wl14 vssa 4f
-cwl15 wl15 vssa 4f
-* floating-gate poly between the three devices
-cfg0 fg0 vssa 0.5f
-cfg1 fg1 vssa 0.5f
-cfg2 fg2 vssa 0.5f
-cfg3 fg3 vssa 0.5f
-cfg4 fg4 vssa 0.5f
-cfg5 fg5 vssa 0.5f
-cfg6 fg6 vssa 0.5f
-cfg7 fg7 vssa 0.5f
-cfg8 fg8 vssa 0.5f
-cfg9 fg9 vssa 0.5f
-cfg10 fg10 vssa 0.5f
-cfg11 fg11 vssa 0.5f
-cfg12 fg12 vssa 0.5f
-cfg13 fg13 vssa 0.5f
-cfg14 fg14 vssa 0.5f
-cfg15 fg15 vssa 0.5f
 .ends
 
 .subckt otp_bit bl sl wl fg vdda
