@@ -63,8 +63,4 @@ xnq qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xpo dout qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.26 ps=2.26
 xno dout qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads
-* dec is kept short, about 10 um at 0.1 ff/um; dout runs about 50 um to the logic
-cwdec dec vssa 1f
-cwdout dout vssa 5f
 .ends
