@@ -152,6 +152,10 @@ proc pin {name layer x1 y1 x2 y2 index} {
 
 set width 56.2
 
+# finger widths of the pfet mirror, diode and mirror
+set w_pd 1.75
+set w_pm 1.75
+
 # mirror rows
 # two fingers a device, ordered dummy, diode, mirror, mirror, diode, dummy, with the drains
 # towards the row centre. the diode drains join the gate bar in place
@@ -167,16 +171,19 @@ proc mirror_x {l} {
     return $xs
 }
 
-proc mirror_row {prefix kind w l db gate channel mirror rail} {
+proc mirror_row {prefix kind w_diode w_mirror l edge gate channel mirror rail} {
     global roles
     set fingers {}
     set i 0
     foreach cx [mirror_x $l] {
+        set w [expr {[lindex $roles $i] eq "mirror" ? $w_mirror : $w_diode}]
+        set db [expr {$gate eq "top" ? $edge - $w : $edge}]
         lappend fingers [device ${prefix}$i $kind $w $l $cx $db $gate]
         incr i
     }
-    # out is the direction of the source and drain stubs
-    if {$gate eq "top"} {set near [expr {$db + $w}]; set out -1} else {set near $db; set out 1}
+    # the diffusion edges on the gate side line up; out is the direction of the other pads' stubs
+    set near $edge
+    set out [expr {$gate eq "top" ? -1 : 1}]
     for {set i 0} {$i < 6} {incr i} {
         set finger [lindex $fingers $i]
         set role [lindex $roles $i]
@@ -325,7 +332,7 @@ set ys(c4) {}
 for {set k 0} {$k < $count(c4)} {incr k} {lappend ys(c4) [expr {$db_l + 2.0 + $k * 0.6}]}
 set yg_p [expr {[lindex $ys(c4) end] + 0.7}]
 set db_p [expr {$yg_p + 0.32}]
-set ys(c5) [list [expr {$db_p + 1.75 + 0.6}]]
+set ys(c5) [list [expr {$db_p + max($w_pd, $w_pm) + 0.6}]]
 set y_rail3 [expr {[lindex $ys(c5) end] + 0.8}]
 set height [expr {$y_rail3 + 0.4}]
 
@@ -340,9 +347,9 @@ foreach key [array names points] {
 }
 
 # devices
-set row_a [mirror_row xa n 2 8 $db_a top c1 xnm $y_rail0]
-set row_b [mirror_row xb n 2 8 $db_b top c2 xnrm $y_rail1]
-set row_p [mirror_row xp p 1.75 7 $db_p bottom c5 xpm $y_rail3]
+set row_a [mirror_row xa n 2 2 8 [expr {$db_a + 2}] top c1 xnm $y_rail0]
+set row_b [mirror_row xb n 2 2 8 [expr {$db_b + 2}] top c2 xnrm $y_rail1]
+set row_p [mirror_row xp p $w_pd $w_pm 7 $db_p bottom c5 xpm $y_rail3]
 
 set index 0
 foreach {name kind w l left right gate} $logic {
