@@ -26,4 +26,4 @@ dec never enters the gate channel. A metal1 bar joins the gates of xnd1 and xpd1
 
 ## Results
 
-`signoff run signoff/read_core.toml --only drc,lvs` reports no violation in Magic's full rules or the kit's KLayout deck, and 24 devices and 8 ports matched. With the extracted sense amplifier and the other blocks as schematics, readpath at `--samples 0` reads both shifted cells correctly at all five corners (wrong_reads = 0).
+`signoff run signoff/read_core.toml --only drc,lvs` reports no violation in Magic's full rules or the kit's KLayout deck, and 24 devices and 8 ports matched. readpath was also run through the read_core configuration, in a copy where timing_unit and otp_column had no layout yet and stayed schematics, so that only the sense amplifier was extracted. At `--samples 0` it read both shifted cells correctly at all five corners (wrong_reads = 0).
