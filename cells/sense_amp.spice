@@ -5,6 +5,7 @@
 * its gm/id is 1.7 to 1.8 times the floating-gate device's (sizing tables, 0.72 and 2 ua, tt),
 * so the area goes up to 32 um2 to keep each device's mismatch, referred to the floating gate,
 * at about 1.1 mv
+* drawn as two 2/8 fingers each, interleaved with xnm between dummies
 xnd sin sin vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnm dm sin vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xne dec sae dm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -16,6 +17,7 @@ xndump vdda saeb dm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * reference input diode and mirror
 * same devices as the data side; the reference branch runs whenever a row is read,
 * because the pmos mirror gate below would take longer than a precharge phase to settle from off
+* drawn like the data pair
 xnrd sref sref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnrm pg sref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -23,6 +25,7 @@ xnrm pg sref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 * 3.5/7 puts 24.5 um2 in each device (5.86 mv um gives 1.2 mv sigma each) at the floating-gate
 * device's w/l, so it runs at the same gm/id and leaves pg at least 0.4 v of nfet headroom at 1.5 v.
 * a 2/12 pair needed 1.47 v of vsg at sf_cold and pulled pg to vssa
+* drawn as two 1.75/7 fingers each, interleaved between dummies
 xpd pg pg vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=7 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xpm pe pg vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=7 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * switched with sae like the data side, so dec holds still while the latch closes.
