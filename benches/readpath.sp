@@ -27,15 +27,17 @@ rtemp ntemp 0 1meg
 vrsheet nrsheet 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
 rrsheet nrsheet 0 1meg
 
-* sequence, with the data column deselected for three bit periods before each read:
-* row 3 (virgin, shifted) read in cycle 3, row 12 (programmed, shifted) in cycle 7
-vrow3 row3_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {ton+4*tper} {vdd} {ton+4*tper+edge} 0)
+* sequence: row 3 and the data column from rd_en, so the shifted virgin cell is the first read, while
+* the reference branch starts from off (cycle 0). the column before it then holds a programmed cell
+* for three bit periods, and the same cell is read again as sin steps down (cycle 4). row 12 follows
+* with a virgin neighbour for three periods, then the shifted programmed cell as sin steps up (cycle 8)
+vrow3 row3_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {ton+5*tper} {vdd} {ton+5*tper+edge} 0)
 rrow3 row3_s row3 1k
-vrow12 row12_s 0 pwl(0 0 {ton+4*tper} 0 {ton+4*tper+edge} {vdd})
+vrow12 row12_s 0 pwl(0 0 {ton+5*tper} 0 {ton+5*tper+edge} {vdd})
 rrow12 row12_s row12 1k
-vc0 c0_s 0 pwl(0 0 {ton+3*tper} 0 {ton+3*tper+edge} {vdd} {ton+4*tper} {vdd} {ton+4*tper+edge} 0 {ton+7*tper} 0 {ton+7*tper+edge} {vdd})
+vc0 c0_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {ton+tper} {vdd} {ton+tper+edge} 0 {ton+4*tper} 0 {ton+4*tper+edge} {vdd} {ton+5*tper} {vdd} {ton+5*tper+edge} 0 {ton+8*tper} 0 {ton+8*tper+edge} {vdd})
 rc0 c0_s c0 1k
-vc1 c1_s 0 pwl(0 {vdd} {ton+3*tper} {vdd} {ton+3*tper+edge} 0 {ton+4*tper} 0 {ton+4*tper+edge} {vdd} {ton+7*tper} {vdd} {ton+7*tper+edge} 0)
+vc1 c1_s 0 pwl(0 {vdd} {ton} {vdd} {ton+edge} 0 {ton+tper} 0 {ton+tper+edge} {vdd} {ton+4*tper} {vdd} {ton+4*tper+edge} 0 {ton+5*tper} 0 {ton+5*tper+edge} {vdd} {ton+8*tper} {vdd} {ton+8*tper+edge} 0)
 rc1 c1_s c1 1k
 vpre pre_s 0 pulse(0 {vdd} {ton} {edge} {edge} {tpre-edge} {tper})
 rpre pre_s pre 1k
@@ -66,14 +68,15 @@ xother blo sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vd
 xmux c0 c1 0 0 bl0 bl1 blo blo blr sin sref vdda 0 column_mux
 xsense sin sref pre sae 0 dout vdda 0 sense_amp
 
-* stored state: the targets on rows 3 and 12, every other data cell programmed so that it leaks most
+* stored state: the targets on rows 3 and 12, a programmed neighbour on row 3, and every other data
+* cell programmed so that it leaks most
 .ic v(xdata.fg0)={vdd + fg_prog} v(xref.fg0)={vdd + fg_ref} v(xnext.fg0)={vdd + fg_virgin}
 .ic v(xother.fg0)={vdd + fg_prog}
 .ic v(xdata.fg1)={vdd + fg_prog} v(xref.fg1)={vdd + fg_ref} v(xnext.fg1)={vdd + fg_virgin}
 .ic v(xother.fg1)={vdd + fg_prog}
 .ic v(xdata.fg2)={vdd + fg_prog} v(xref.fg2)={vdd + fg_ref} v(xnext.fg2)={vdd + fg_virgin}
 .ic v(xother.fg2)={vdd + fg_prog}
-.ic v(xdata.fg3)={vdd + fg_virgin_shift} v(xref.fg3)={vdd + fg_ref} v(xnext.fg3)={vdd + fg_virgin}
+.ic v(xdata.fg3)={vdd + fg_virgin_shift} v(xref.fg3)={vdd + fg_ref} v(xnext.fg3)={vdd + fg_prog}
 .ic v(xother.fg3)={vdd + fg_prog}
 .ic v(xdata.fg4)={vdd + fg_prog} v(xref.fg4)={vdd + fg_ref} v(xnext.fg4)={vdd + fg_virgin}
 .ic v(xother.fg4)={vdd + fg_prog}
@@ -137,13 +140,15 @@ let tone = ton + edge
 let tsae_on = ton + tpre_d + tgap_d
 let tpre_w = tpre_d - edge
 let tsae_w = tsae_d - edge
-let t3 = ton + 3*tper_d
-let t3e = t3 + edge
+let t1 = ton + tper_d
+let t1e = t1 + edge
 let t4 = ton + 4*tper_d
 let t4e = t4 + edge
-let t7 = ton + 7*tper_d
-let t7e = t7 + edge
-let tstop = ton + 8*tper_d + 50n
+let t5 = ton + 5*tper_d
+let t5e = t5 + edge
+let t8 = ton + 8*tper_d
+let t8e = t8 + edge
+let tstop = ton + 9*tper_d + 50n
 * vectors stay with their plot, so the times cross to the next run as variables
 set tpre_d = $&tpre_d
 set tsae_d = $&tsae_d
@@ -151,10 +156,10 @@ set tgap_d = $&tgap_d
 set tper_d = $&tper_d
 alter @vpre[pulse] = [ 0 $&vd $&ton $&edge $&edge $&tpre_w $&tper_d ]
 alter @vsae[pulse] = [ 0 $&vd $&tsae_on $&edge $&edge $&tsae_w $&tper_d ]
-alter @vrow3[pwl] = [ 0 0 $&ton 0 $&tone $&vd $&t4 $&vd $&t4e 0 ]
-alter @vrow12[pwl] = [ 0 0 $&t4 0 $&t4e $&vd ]
-alter @vc0[pwl] = [ 0 0 $&t3 0 $&t3e $&vd $&t4 $&vd $&t4e 0 $&t7 0 $&t7e $&vd ]
-alter @vc1[pwl] = [ 0 $&vd $&t3 $&vd $&t3e 0 $&t4 0 $&t4e $&vd $&t7 $&vd $&t7e 0 ]
+alter @vrow3[pwl] = [ 0 0 $&ton 0 $&tone $&vd $&t5 $&vd $&t5e 0 ]
+alter @vrow12[pwl] = [ 0 0 $&t5 0 $&t5e $&vd ]
+alter @vc0[pwl] = [ 0 0 $&ton 0 $&tone $&vd $&t1 $&vd $&t1e 0 $&t4 0 $&t4e $&vd $&t5 $&vd $&t5e 0 $&t8 0 $&t8e $&vd ]
+alter @vc1[pwl] = [ 0 $&vd $&ton $&vd $&tone 0 $&t1 0 $&t1e $&vd $&t4 $&vd $&t4e 0 $&t5 0 $&t5e $&vd $&t8 $&vd $&t8e 0 ]
 * the timing unit now only biases the rail, and reset keeps it quiet with its bias running
 alter @vtrst[pwl] = [ 0 $&vd 1 $&vd ]
 
@@ -165,19 +170,21 @@ let tpre_d = $tpre_d
 let tsae_d = $tsae_d
 let tgap_d = $tgap_d
 let tper_d = $tper_d
-let t3 = 0.5u + 3*tper_d
-let t7 = 0.5u + 7*tper_d
-let tv = 0.5u + 4*tper_d + 5n
-let tp = 0.5u + 8*tper_d + 5n
+let t4 = 0.5u + 4*tper_d
+let t8 = 0.5u + 8*tper_d
+let tfirst = 0.5u + tper_d + 5n
+let tv = 0.5u + 5*tper_d + 5n
+let tp = 0.5u + 9*tper_d + 5n
+meas tran dout_first find v(dout) at=$&tfirst
 meas tran dout_virgin find v(dout) at=$&tv
 meas tran dout_programmed find v(dout) at=$&tp
-let wrong_reads = (dout_virgin gt half) + (dout_programmed lt half)
+let wrong_reads = (dout_first gt half) + (dout_virgin gt half) + (dout_programmed lt half)
 print wrong_reads
 
 * settling of sin within precharge after each column select, to 5 mV of its level at the end of evaluate
 * the decision kicks sin by a few mV during evaluate, which the window leaves out
 let settle_slack_ns = 1e9
-foreach tsel $&t3 $&t7
+foreach tsel $&t4 $&t8
   let tend = $tsel + tpre_d + tgap_d + tsae_d
   let tpre_end = $tsel + tpre_d
   meas tran sin_end find v(sin) at=$&tend

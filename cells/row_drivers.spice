@@ -17,8 +17,9 @@ xenp rd_enb rd_en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xenn rd_enb rd_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * selectline switch, parked at vssa while rd_en is low
-* w=20 holds the drop near 1 mv with five cells reading
-xslp sl rd_enb vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* w=32 holds the drop near 1 mv with five cells reading. l=0.25, because at l=0.15 this device
+* alone leaked 1.8 ua after done at ff_hot
+xslp sl rd_enb vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xsln sl rd_enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias detector
@@ -38,7 +39,7 @@ xdete pk rd_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * read-level rail wlr = vdda - v_r
 * six diodes of the floating-gate device's length on three bias copies. the dumps land on wlc, so
 * 0.5 pf of mim is enough, and a small one lets the rail's slow diodes settle it sooner
-xcut ds pk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcut ds pk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode0 wlr wlr ds vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode1 wlr wlr ds vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode2 wlr wlr ds vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

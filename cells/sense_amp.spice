@@ -36,7 +36,7 @@ xpe dec saeb pe vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * precharge of the decision node to vdda
 * a virgin cell then leaves dec where it is, and a programmed one pulls it down by icell - iref
 xpre dec preb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpi preb pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpi preb pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xni preb pre vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * decision inverter
@@ -63,7 +63,9 @@ xpq qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xnq qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output driver
-xpo dout qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.26 ps=2.26
+* l=0.25 here and in the precharge inverter, whose pfets are off after done, because at l=0.15
+* they leaked 80 na at ff_hot
+xpo dout qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.23 as=0.23 pd=2.26 ps=2.26
 xno dout qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends

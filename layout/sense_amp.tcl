@@ -235,10 +235,10 @@ set logic {
     xpre   p 0.42 0.15 vdda  dec   preb
     xpe    p 0.42 0.15 dec   pe    saeb
     xtp    p 0.42 0.15 q     decb  saeb
-    xpi    p 0.42 0.15 preb  vdda  pre
+    xpi    p 0.42 0.25 preb  vdda  pre
     xpsi   p 0.42 0.15 saeb  vdda  sae
     xpq    p 0.42 0.15 qb    vdda  q
-    xpo    p 0.84 0.15 dout  vdda  qb
+    xpo    p 0.84 0.25 dout  vdda  qb
 }
 
 set x 2.0

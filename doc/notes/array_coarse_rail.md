@@ -18,3 +18,5 @@ Two sizes of the wlc diode were tried, both in the wordline bench (schematic).
 | w=0.5 l=4 | ff_hot | 1.19 | 64 |
 
 The narrower diode overshoots at tt, because the wordline then joins wlr from below and the diodes restore it no faster than the sink does from above. The design keeps w=1 l=4. Settling to 1 mV stays above the 125 ns precharge phase at the hot corners, so the coarse rail needs a level that follows the dump (for example a sink scaled with the wordline swing) rather than another diode size.
+
+The coarse rail with a fixed offset was later replaced by a shared coarse and fine phase (Shared coarse and fine phase of the row drivers).
