@@ -1,7 +1,7 @@
 PYTHON ?= /usr/bin/python3
 CONFIG := signoff/maaload.toml
 
-.PHONY: all load sizing cases pytest test clean
+.PHONY: all load sizing cases crossings pytest test clean
 all: load
 
 include rtl/build.mk
@@ -16,6 +16,9 @@ sizing:
 
 cases:
 	$(PYTHON) sizing/characterise.py
+
+crossings: rtl
+	$(PYTHON) crossings/run.py
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests

@@ -12,7 +12,7 @@ readpath, one data column against the reference column, with the phases of its o
 vdda vdda 0 {vdd}
 
 * timing unit, for vbn and its phase widths
-vtrst trst_s 0 pwl(0 {vdd} 0.2u {vdd} 0.205u 0)
+vtrst trst_s 0 pwl(0 {vdd} 0.1u {vdd} 0.105u 0)
 rtrst trst_s trst 1k
 rtdone tdone 0 1k
 xtiming trst tdone tpre_o tsae_o tclk vbn vdda 0 timing_unit
@@ -106,17 +106,17 @@ xsense sin sref pre sae 0 dout vdda 0 sense_amp
 .control
 save v(vdda) v(tpre_o) v(tsae_o) v(tclk) v(ntemp) v(nrsheet) v(sin) v(dout)
 
-* phase widths of the timing unit at this corner and sample
-* a 10 ns step let the current-starved ramps overshoot their switching points, and in one
-* mismatch sample at ff_hot gave a spurious clk edge
-tran 2n 5u
+* phase widths of the timing unit at this corner and sample, from its second full cycle
+* the bias starts settled in the operating point, so the run stops after the third clk edge. the
+* unit's phases hold within 1% down to a 2 ns step, and move by 2 to 5% at 5 and 10 ns
+tran 2n 3u
 let half = v(vdda)[0]/2
 meas tran tc2 when v(tclk)=$&half rise=2
-meas tran tc4 when v(tclk)=$&half rise=4
+meas tran tc3 when v(tclk)=$&half rise=3
 meas tran tpf when v(tpre_o)=$&half fall=1 from=$&tc2
 meas tran tsr when v(tsae_o)=$&half rise=1 from=$&tc2
 meas tran tsf when v(tsae_o)=$&half fall=1 from=$&tsr
-let period = (tc4 - tc2)/2
+let period = tc3 - tc2
 let precharge = tpf - tc2
 let evaluate = tsf - tsr
 let gap = (period - precharge - evaluate)/2
@@ -164,7 +164,7 @@ alter @vc1[pwl] = [ 0 $&vd $&ton $&vd $&tone 0 $&t1 0 $&t1e $&vd $&t4 $&vd $&t4e
 alter @vtrst[pwl] = [ 0 $&vd 1 $&vd ]
 
 * the read
-tran 10n $&tstop
+tran 20n $&tstop
 let half = v(vdda)[0]/2
 let tpre_d = $tpre_d
 let tsae_d = $tsae_d
