@@ -63,6 +63,14 @@ meas tran iquiet avg i(vdda) from=$&quiet_from to=$&quiet_to
 let standby_na = -iquiet*1e9
 print supply_avg_ua standby_na
 
+* the same current a microsecond later, to show that every node has settled when standby is taken
+let late_from = tdone + 5u
+let late_to = tdone + 5.9u
+meas tran ilate avg i(vdda) from=$&late_from to=$&late_to
+let standby_late_na = -ilate*1e9
+let standby_drift_pct = 100*abs(standby_late_na - standby_na)/standby_na
+print standby_late_na standby_drift_pct
+
 * timing-unit edges from 50 ns after done to the end
 let n = length(time)
 let late = time[1,n-1] gt (tdone + 50n)

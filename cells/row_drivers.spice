@@ -3,11 +3,12 @@ xinv_p selb row vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1
 xinv_n selb row vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the wordline swings between vdda and wlr, 0.6 to 1.1 v, where neither device alone conducts at every corner
 xpass_n wl row wlx vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* l=0.25, because fifteen deselected rows leak through this device into the selected one's rail
+* l=0.25, because fifteen deselected rows leak through this device into wlx
 xpass_p wl selb wlx vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * on deselection the pull-up meets the pass gate's pfet for one inverter delay, and that charge
-* lands on wlx, which is then on the coarse rail
-xpullup wl row vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lands on wlx, which is then on the coarse rail. l=0.25, because the selected row's pull-up leaks
+* into wlr, and at ff_hot with l=0.15 that moved wlr by 1 mV each time wlx changed rails
+xpullup wl row vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends row_driver
 
 .subckt row_drivers row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre vbn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda vssa
@@ -72,30 +73,17 @@ xparkc wlc pk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xisolate_s vbn vdda vbs vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * phase of the shared wordline node wlx
-* each precharge starts with wlx on wlc, and wlr takes over once dly has risen, about 100 ns later,
-* charged by half a bias copy. the row changes a few ns after pre rises, so a new wordline always
-* lands on wlc first. with rd_en low both switches are open and wlx is held at vdda
-* fast = pre nand rd_en
-xfast_pa fast pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfast_pb fast rd_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfast_na fast pre fast_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfast_nb fast_a rd_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the delay source is a pfet on its own diode, because switching a source's drain moves its gate
-* charge by a few fc, which on vbn would reach the wlr sinks
-xdelay_diode pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay_bias pb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* switch above the source, so no charge waits between them to jump onto dly
-xdelay_switch dly_a fast vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay_source dly pb dly_a vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay_reset dly fast vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay_cap vssa dly vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* coarse = not (fast or dly), the nor's threshold ends the delay
-xcoarse_pa coarse_a fast vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcoarse_pb coarse dly coarse_a vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcoarse_na coarse fast vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcoarse_nb coarse dly vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcoarseb_p coarseb coarse vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcoarseb_n coarseb coarse vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wlx is on wlc for the whole precharge and on wlr for the whole evaluate, so every switch of wlx
+* falls on an edge of pre. the row changes a few ns after pre rises, so a new wordline always lands
+* on wlc first, and wlc has the precharge to pull it back to wlr's level before the fine switch
+* closes. with rd_en low both switches are open and wlx is held at vdda
+* coarseb = pre nand rd_en
+xcoarseb_pa coarseb pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcoarseb_pb coarseb rd_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcoarseb_na coarseb pre coarseb_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcoarseb_nb coarseb_a rd_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcoarse_p coarse coarseb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcoarse_n coarse coarseb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * fine = rd_en and not coarse, so it closes only after coarse has opened
 xfine_pa fine_a rd_enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfine_pb fine coarse fine_a vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
