@@ -7,7 +7,7 @@ all: load
 include rtl/build.mk
 include layout/layout.mk
 
-load: rtl
+load: rtl layout
 	signoff sim $(CONFIG) load --corner tt --at inverse=0
 
 sizing:
@@ -17,13 +17,13 @@ sizing:
 cases:
 	$(PYTHON) sizing/characterise.py
 
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) crossings/run.py
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-test: rtl sizing pytest
+test: rtl sizing layout pytest
 	signoff run $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -1,5 +1,7 @@
 cell read currents against the reference cell, on the sense-input diodes
 
+.include $ROOT/cells/row_drivers.spice
+.include $ROOT/cells/otp_column.spice
 .include $ROOT/tests/cases/stored_state.inc
 
 vdda vdda 0 {vdd}
