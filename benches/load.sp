@@ -68,8 +68,8 @@ let late_from = tdone + 5u
 let late_to = tdone + 5.9u
 meas tran ilate avg i(vdda) from=$&late_from to=$&late_to
 let standby_late_na = -ilate*1e9
-let standby_drift_pct = 100*abs(standby_late_na - standby_na)/standby_na
-print standby_late_na standby_drift_pct
+let standby_drift_na = abs(standby_late_na - standby_na)
+print standby_late_na standby_drift_na
 
 * timing-unit edges from 50 ns after done to the end
 let n = length(time)

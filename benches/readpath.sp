@@ -51,6 +51,8 @@ xcrail wlr 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xslsw sl rdenb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vrdenb rdenb_s 0 pwl(0 {vdd} {ton} {vdd} {ton+edge} 0)
 rrdenb rdenb_s rdenb 1k
+vrden rden_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd})
+rrden rden_s rden 1k
 
 * drivers of the two rows read, every other wordline idle at vdda
 xup3 wl3 row3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,7 +67,7 @@ xnext bl1 sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vdd
 
 * the two other columns of the mux as one programmed column, so the shared park level sits high
 xother blo sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vdda vdda vdda vdda 0 otp_column
-xmux c0 c1 0 0 bl0 bl1 blo blo blr sin sref vdda 0 column_mux
+xmux c0 c1 0 0 rden bl0 bl1 blo blo blr sin sref vdda 0 column_mux
 xsense sin sref pre sae 0 dout vdda 0 sense_amp
 
 * stored state: the targets on rows 3 and 12, a programmed neighbour on row 3, and every other data
@@ -106,18 +108,22 @@ xsense sin sref pre sae 0 dout vdda 0 sense_amp
 .control
 save v(vdda) v(tpre_o) v(tsae_o) v(tclk) v(ntemp) v(nrsheet) v(sin) v(dout)
 
-* phase widths of the timing unit at this corner and sample, from its second full cycle
-* the bias starts settled in the operating point, so the run stops after the third clk edge. the
-* unit's phases hold within 1% down to a 2 ns step, and move by 2 to 5% at 5 and 10 ns
-tran 2n 3u
+* phase widths of the timing unit at this corner and sample, from its first full cycle, which
+* matched the second within 0.2% at tt, ss_cold and ff_hot. the bias starts settled in the
+* operating point, and 2 us holds the first cycle of the slowest drawn unit with room for mismatch.
+* the phases hold within 1% down to a 2 ns step with trtol=1, the value that the whole-circuit runs
+* are held to, and move by up to 5% at the default of 7
+option trtol=1
+tran 2n 2u
+option trtol=7
 let half = v(vdda)[0]/2
+meas tran tc1 when v(tclk)=$&half rise=1
 meas tran tc2 when v(tclk)=$&half rise=2
-meas tran tc3 when v(tclk)=$&half rise=3
-meas tran tpf when v(tpre_o)=$&half fall=1 from=$&tc2
-meas tran tsr when v(tsae_o)=$&half rise=1 from=$&tc2
+meas tran tpf when v(tpre_o)=$&half fall=1 from=$&tc1
+meas tran tsr when v(tsae_o)=$&half rise=1 from=$&tc1
 meas tran tsf when v(tsae_o)=$&half fall=1 from=$&tsr
-let period = tc3 - tc2
-let precharge = tpf - tc2
+let period = tc2 - tc1
+let precharge = tpf - tc1
 let evaluate = tsf - tsr
 let gap = (period - precharge - evaluate)/2
 

@@ -1,4 +1,4 @@
-.subckt column_mux col0 col1 col2 col3 bl0 bl1 bl2 bl3 blr sin sref vdda vssa
+.subckt column_mux col0 col1 col2 col3 rd_en bl0 bl1 bl2 bl3 blr sin sref vdda vssa
 
 * select inverters
 * l=0.25 pfets, because one of them is off after done and leaks fifty times less than at l=0.15
@@ -42,6 +42,15 @@ xpark park park vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24
 * same devices as a data gate, so both sense inputs see the same drop and junctions
 xsrn blr vdda sref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsrp blr vssa sref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sense inputs parked at vssa while rd_en is low
+* left alone after done they decayed over tens of us, and the reference input kept the pfet mirror
+* of the sense amplifier drawing current from vdda. l=1 keeps their leakage into the inputs during a
+* read to a fraction of a percent at ff_hot, and it is the same on both inputs
+xidle_p idle rd_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xidle_n idle rd_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xparksin sin idle vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xparksref sref idle vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
 * sense input runs about 40 um from the mux to the sense amplifier at 0.1 ff/um

@@ -45,6 +45,6 @@ xcol3 bl3 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl
 xcolr blr sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
 
 * read path
-xmux col0 col1 col2 col3 bl0 bl1 bl2 bl3 blr sin sref vdda vssa column_mux
+xmux col0 col1 col2 col3 rd_en bl0 bl1 bl2 bl3 blr sin sref vdda vssa column_mux
 xsense sin sref pre sae done dout vdda vssa sense_amp
 .ends

@@ -78,3 +78,48 @@ Second review
      - wrong trims during the load
      - The sequencer holds word[63:0] at zero, the untrimmed value, until done.
      - ``load.word_before_done`` (row word_quiet); the self-checking logic bench is not built yet and is listed as pending
+
+Review of the changes
+---------------------
+
+The changes that the first circuit made to the plan were reviewed once more by reading, with the specification, the plan and the netlists, and the first landing added three cases. Each case was run with the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C5
+     - After done nothing drives the sense output node q, which leaks to mid-rail within milliseconds at ff and 105 C and then draws shoot-through current, while the load bench took standby a few microseconds after done.
+     - standby misread, dout moves after done
+     - done parks q at vssa through an nfet of its own, which done reaches only after the last sample. The sense inputs are parked at vssa while rd_en is low, because the reference input otherwise decayed over tens of microseconds and kept the pfet mirror drawing current. The off pfets that leaked most after done are at l=0.25.
+     - ``senseidle.dout_parked_v`` (row sense_parked, dout 2 ms after done), ``load.standby_drift_na`` (row standby_settled), standby_current, standby_current_hot
+   * - C6
+     - From the parked state the coarse rail started late and slowly, so after the minimum reset the first row's dump stepped wlr by 15 to 30 mV, and no bench measured the first row.
+     - wordline_step and wordline_settle missed at the first row
+     - The row drivers were rebuilt around one shared node with a coarse and a fine phase on the edges of pre, and a coarse rail that rests at wlr (Shared coarse and fine phase of the row drivers). The minimum reset is 3 us, from the slower start of both rails at ss_cold.
+     - the wordline bench starts both rails parked, raises rd_en and the first row after exactly the minimum reset, and judges that row's step and settling with the others (rows wordline_step and wordline_settle); ``wordline.wlc_enable_mv``
+   * - C7
+     - readpath stepped the sense input only upwards, and never read a shifted cell as the first bit after rd_en, when the reference branch starts from off.
+     - sense_settle and read_margin blind in the harder direction
+     - readpath reads a shifted virgin cell as the first bit after rd_en, the same cell again after three periods of a programmed neighbour, then a shifted programmed cell after a virgin neighbour.
+     - ``readpath.wrong_reads`` (rows read_nominal, read_margin and core_read), ``readpath.settle_slack_ns`` (row sense_settle)
+   * - C8
+     - The timing unit's edges depended on the simulator's step, because its set and reset pulses lasted a few nanoseconds and ended through the latch they had flipped.
+     - read_margin miss at ff_hot, double-clocked bits
+     - Each latch pulse now lasts until its stage output has recovered, 16 to 50 ns at half rail (Timing unit set and reset pulses), and the phases hold within 1% from 0.5 to 2 ns maximum steps at every corner (Time step study of the timing bench). readpath measures its phases at 2 ns.
+     - ``timing.pulse_ns`` and ``timing.pulse_swing_pct`` (rows timing_pulse and timing_pulse_swing), read_margin
+   * - C9
+     - A whole-circuit load at tt with ``set xtrtol=7`` read 10 of 64 bits wrong, many of them the first or last read of a row, with 17 co-simulation desyncs.
+     - a passing read_word that a small change of numerics breaks
+     - The row change no longer reaches wlr (C6). Every co-simulation desync after reset release is counted from the load run's log.
+     - ``load.desyncs`` (row cosim_sync), and the runs in Co-simulation desyncs and the row change
+   * - C10
+     - The bias detector's pull-down beat its pull-ups by only about 1.2 at fs, 1.98 V, -40 C with the resistors high.
+     - wlr held parked at a crossing
+     - The detector has four l=20 pull-ups in series behind a small switch, and an nfet on rd_en holds pk low during the load.
+     - the crossing fs_cold_1v98_high (Crossings)
