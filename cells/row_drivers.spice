@@ -39,7 +39,8 @@ xdete pk rd_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * read-level rail wlr = vdda - v_r
 * six diodes of the floating-gate device's length on three bias copies. the dumps land on wlc, so
-* 0.5 pf of mim is enough, and a small one lets the rail's slow diodes settle it sooner
+* 1 pf of mim is enough. with 0.5 pf the few mv that wlc has left at ff, 105 c and a 1.5 v supply
+* stepped wlr by more than 1 mv, and with 1.5 pf the rail's slow diodes took too long to settle it
 xcut ds pk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode0 wlr wlr ds vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode1 wlr wlr ds vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,7 +52,7 @@ xsink0 wlr vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 xsink1 wlr vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink2 wlr vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpark wlr pk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcwlr wlr vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcwlr wlr vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * coarse rail wlc, a copy of wlr that takes a falling wordline's charge
 * diodes and sinks at the density of the wlr ones, so wlc rests at wlr. during the coarse phase the
