@@ -8,7 +8,7 @@ Failures met on the way, each in the wordline bench (schematic):
 
 | seen | cause | fix |
 |---|---|---|
-| wlr stepped by 1.5 mV in every precharge | the delay's current source had its drain switched, and its gate charge kicked vbn, which biases the wlr sinks | the delay runs from a pfet on its own diode |
+| wlr stepped by 1.5 mV in every precharge | the delay's current source had its drain switched, and its gate charge kicked vbn, which biases the wlr sinks | the delay ran from a pfet on its own diode, and was later dropped when wlx moved to the edges of pre, which also cut the iterations of a 6 us whole-circuit run by 8% |
 | the kicked sinks never settled at ss_cold | an nfet with its gate at 1.5 V hardly passes vbn at -40 C, so the refresh switch was off | the refresh switch and the isolation device are nfet_01v8_lvt |
 | wlr start took 1.6 to 2.8 us | the mim and the sink gates hung on vbn during its start, and wlc's rise kicked them | they reach vbn through an l=5 lvt device |
 | wlr fell to 0.14 V as rd_en rose (ff_hot) | the gates of the detector's l=20 pull-ups coupled the rising rd_en onto pk, which parked both rails | the long devices sit behind a small switch, and an nfet on rd_en holds pk low |
