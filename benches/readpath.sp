@@ -110,11 +110,11 @@ save v(vdda) v(tpre_o) v(tsae_o) v(tclk) v(ntemp) v(nrsheet) v(sin) v(dout)
 
 * phase widths of the timing unit at this corner and sample, from its first full cycle, which
 * matched the second within 0.2% at tt, ss_cold and ff_hot. the bias starts settled in the
-* operating point, and 2 us holds the first cycle of the slowest drawn unit with room for mismatch.
-* the phases hold within 1% down to a 2 ns step with trtol=1, the value that the whole-circuit runs
-* are held to, and move by up to 5% at the default of 7
+* operating point. the slowest drawn unit (ss_cold) ends its first cycle at 2.04 us, and 2.5 us leaves
+* room for mismatch. the phases hold within 1% down to a 2 ns step with trtol=1, the value that the
+* whole-circuit runs are held to, and move by up to 5% at the default of 7
 option trtol=1
-tran 2n 2u
+tran 2n 2.5u
 option trtol=7
 let half = v(vdda)[0]/2
 meas tran tc1 when v(tclk)=$&half rise=1
