@@ -1,47 +1,35 @@
 readpath, one data column against the reference column, with the phases of its own timing unit
-.include $ROOT/cells/timing_unit.spice
-.include $ROOT/cells/otp_column.spice
-.include $ROOT/cells/column_mux.spice
-.include $ROOT/cells/sense_amp.spice
 .include $ROOT/tests/cases/stored_state.inc
 
-* sequence until the timing unit's own phase widths replace it
-.param tpre=200n tsae=250n tgap=20n tper=490n
+* the derated phases of the timing unit come from the first pass (benches/readpath.py)
 .param ton=0.5u edge=2n
 
 vdda vdda 0 {vdd}
 
-* timing unit, for vbn and its phase widths
-vtrst trst_s 0 pwl(0 {vdd} 0.1u {vdd} 0.105u 0)
-rtrst trst_s trst 1k
+* timing unit, held in reset with its bias running, for vbn
+vtrst trst 0 {vdd}
 rtdone tdone 0 1k
 xtiming trst tdone tpre_o tsae_o tclk vbn vdda 0 timing_unit
-* loads of pre and sae in the macro
 ctpre tpre_o 0 20f
 ctsae tsae_o 0 20f
 ctclk tclk 0 5f
 
-* temperature and the kit's res_xhigh_po sheet resistance, for the temperature coefficient that ngspice drops
-btemp ntemp 0 v=temper
-rtemp ntemp 0 1meg
-vrsheet nrsheet 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
-rrsheet nrsheet 0 1meg
-
 * sequence: row 3 and the data column from rd_en, so the shifted virgin cell is the first read, while
 * the reference branch starts from off (cycle 0). the column before it then holds a programmed cell
 * for three bit periods, and the same cell is read again as sin steps down (cycle 4). row 12 follows
-* with a virgin neighbour for three periods, then the shifted programmed cell as sin steps up (cycle 8)
-vrow3 row3_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {ton+5*tper} {vdd} {ton+5*tper+edge} 0)
+* with a virgin neighbour for one period, then the shifted programmed cell as sin steps up (cycle 6).
+* a bitline's history can only help a programmed cell, so one period is enough before it
+vrow3 row3_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {ton+5*tper_d} {vdd} {ton+5*tper_d+edge} 0)
 rrow3 row3_s row3 1k
-vrow12 row12_s 0 pwl(0 0 {ton+5*tper} 0 {ton+5*tper+edge} {vdd})
+vrow12 row12_s 0 pwl(0 0 {ton+5*tper_d} 0 {ton+5*tper_d+edge} {vdd})
 rrow12 row12_s row12 1k
-vc0 c0_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {ton+tper} {vdd} {ton+tper+edge} 0 {ton+4*tper} 0 {ton+4*tper+edge} {vdd} {ton+5*tper} {vdd} {ton+5*tper+edge} 0 {ton+8*tper} 0 {ton+8*tper+edge} {vdd})
+vc0 c0_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {ton+tper_d} {vdd} {ton+tper_d+edge} 0 {ton+4*tper_d} 0 {ton+4*tper_d+edge} {vdd} {ton+5*tper_d} {vdd} {ton+5*tper_d+edge} 0 {ton+6*tper_d} 0 {ton+6*tper_d+edge} {vdd})
 rc0 c0_s c0 1k
-vc1 c1_s 0 pwl(0 {vdd} {ton} {vdd} {ton+edge} 0 {ton+tper} 0 {ton+tper+edge} {vdd} {ton+4*tper} {vdd} {ton+4*tper+edge} 0 {ton+5*tper} 0 {ton+5*tper+edge} {vdd} {ton+8*tper} {vdd} {ton+8*tper+edge} 0)
+vc1 c1_s 0 pwl(0 {vdd} {ton} {vdd} {ton+edge} 0 {ton+tper_d} 0 {ton+tper_d+edge} {vdd} {ton+4*tper_d} {vdd} {ton+4*tper_d+edge} 0 {ton+5*tper_d} 0 {ton+5*tper_d+edge} {vdd} {ton+6*tper_d} {vdd} {ton+6*tper_d+edge} 0)
 rc1 c1_s c1 1k
-vpre pre_s 0 pulse(0 {vdd} {ton} {edge} {edge} {tpre-edge} {tper})
+vpre pre_s 0 pulse(0 {vdd} {ton} {edge} {edge} {tpre_d-edge} {tper_d})
 rpre pre_s pre 1k
-vsae sae_s 0 pulse(0 {vdd} {ton+tpre+tgap} {edge} {edge} {tsae-edge} {tper})
+vsae sae_s 0 pulse(0 {vdd} {ton+tpre_d+tgap_d} {edge} {edge} {tsae_d-edge} {tper_d})
 rsae sae_s sae 1k
 
 * wordline rail as row_drivers builds it, a diode of the floating-gate length on a vbn mirror
@@ -106,91 +94,25 @@ xsense sin sref pre sae 0 dout vdda 0 sense_amp
 .ic v(xother.fg15)={vdd + fg_prog}
 
 .control
-save v(vdda) v(tpre_o) v(tsae_o) v(tclk) v(ntemp) v(nrsheet) v(sin) v(dout)
-
-* phase widths of the timing unit at this corner and sample, from its first full cycle, which
-* matched the second within 0.2% at tt, ss_cold and ff_hot. the bias starts settled in the
-* operating point. the slowest drawn unit (ss_cold) ends its first cycle at 2.04 us, and 2.5 us leaves
-* room for mismatch. the phases hold within 1% down to a 2 ns step with trtol=1, the value that the
-* whole-circuit runs are held to, and move by up to 5% at the default of 7
-option trtol=1
-tran 2n 2.5u
-option trtol=7
-let half = v(vdda)[0]/2
-meas tran tc1 when v(tclk)=$&half rise=1
-meas tran tc2 when v(tclk)=$&half rise=2
-meas tran tpf when v(tpre_o)=$&half fall=1 from=$&tc1
-meas tran tsr when v(tsae_o)=$&half rise=1 from=$&tc1
-meas tran tsf when v(tsae_o)=$&half fall=1 from=$&tsr
-let period = tc2 - tc1
-let precharge = tpf - tc1
-let evaluate = tsf - tsr
-let gap = (period - precharge - evaluate)/2
-
-* real phases are shorter where R(T) < R(25 C); the kit gives tc1 = -1.47e-3 - 5e-7 rsheet and tc2 = 2.7e-6
-let rsheet = v(nrsheet)[0]
-let dt = v(ntemp)[0] - 25
-let derate = 1 + (-1.47e-3 - 5e-7*rsheet)*dt + 2.7e-6*dt*dt
-if derate > 1
-  let derate = 1
-end
-print rsheet derate
-let tpre_d = precharge*derate
-let tsae_d = evaluate*derate
-let tgap_d = gap*derate
-let tper_d = period*derate
-let vd = v(vdda)[0]
+save v(vdda) v(sin) v(dout)
 let ton = 0.5u
-let edge = 2n
-let tone = ton + edge
-let tsae_on = ton + tpre_d + tgap_d
-let tpre_w = tpre_d - edge
-let tsae_w = tsae_d - edge
-let t1 = ton + tper_d
-let t1e = t1 + edge
-let t4 = ton + 4*tper_d
-let t4e = t4 + edge
-let t5 = ton + 5*tper_d
-let t5e = t5 + edge
-let t8 = ton + 8*tper_d
-let t8e = t8 + edge
-let tstop = ton + 9*tper_d + 50n
-* vectors stay with their plot, so the times cross to the next run as variables
-set tpre_d = $&tpre_d
-set tsae_d = $&tsae_d
-set tgap_d = $&tgap_d
-set tper_d = $&tper_d
-alter @vpre[pulse] = [ 0 $&vd $&ton $&edge $&edge $&tpre_w $&tper_d ]
-alter @vsae[pulse] = [ 0 $&vd $&tsae_on $&edge $&edge $&tsae_w $&tper_d ]
-alter @vrow3[pwl] = [ 0 0 $&ton 0 $&tone $&vd $&t5 $&vd $&t5e 0 ]
-alter @vrow12[pwl] = [ 0 0 $&t5 0 $&t5e $&vd ]
-alter @vc0[pwl] = [ 0 0 $&ton 0 $&tone $&vd $&t1 $&vd $&t1e 0 $&t4 0 $&t4e $&vd $&t5 $&vd $&t5e 0 $&t8 0 $&t8e $&vd ]
-alter @vc1[pwl] = [ 0 $&vd $&ton $&vd $&tone 0 $&t1 0 $&t1e $&vd $&t4 $&vd $&t4e 0 $&t5 0 $&t5e $&vd $&t8 $&vd $&t8e 0 ]
-* the timing unit now only biases the rail, and reset keeps it quiet with its bias running
-alter @vtrst[pwl] = [ 0 $&vd 1 $&vd ]
-
-* the read
+let tstop = ton + 7*tper_d + 50n
 tran 20n $&tstop
 let half = v(vdda)[0]/2
-let tpre_d = $tpre_d
-let tsae_d = $tsae_d
-let tgap_d = $tgap_d
-let tper_d = $tper_d
-let t4 = 0.5u + 4*tper_d
-let t8 = 0.5u + 8*tper_d
-let tfirst = 0.5u + tper_d + 5n
-let tv = 0.5u + 5*tper_d + 5n
-let tp = 0.5u + 9*tper_d + 5n
+let t4 = ton + 4*tper_d
+let t6 = ton + 6*tper_d
+let tfirst = ton + tper_d + 5n
+let tv = ton + 5*tper_d + 5n
+let tp = ton + 7*tper_d + 5n
 meas tran dout_first find v(dout) at=$&tfirst
 meas tran dout_virgin find v(dout) at=$&tv
 meas tran dout_programmed find v(dout) at=$&tp
 let wrong_reads = (dout_first gt half) + (dout_virgin gt half) + (dout_programmed lt half)
-print wrong_reads
-
+echo "wrong_reads = $&wrong_reads"
 * settling of sin within precharge after each column select, to 5 mV of its level at the end of evaluate
 * the decision kicks sin by a few mV during evaluate, which the window leaves out
 let settle_slack_ns = 1e9
-foreach tsel $&t4 $&t8
+foreach tsel $&t4 $&t6
   let tend = $tsel + tpre_d + tgap_d + tsae_d
   let tpre_end = $tsel + tpre_d
   meas tran sin_end find v(sin) at=$&tend
@@ -208,6 +130,6 @@ foreach tsel $&t4 $&t8
     let settle_slack_ns = slack
   end
 end
-print settle_slack_ns
+echo "settle_slack_ns = $&settle_slack_ns"
 .endc
 .end
