@@ -25,10 +25,11 @@ xsln sl rd_enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * bias detector
 * pk is high while rd_en is low and vbn is off, which parks both rails at vssa with their diodes cut off.
-* four l=20 pull-ups in series keep the mirror ahead by a wide ratio at fs, 1.98 v, -40 c with the
-* resistor high, where two of them against a 3 ib mirror left only 1.2. the mirror is short, because
-* it need not match and its gate loads the start of vbn. the long devices sit away from pk behind a
-* small switch, because their gates on rd_en kicked pk high and parked both rails as rd_en rose
+* four always-on l=20 pull-ups in series keep the mirror ahead by a wide ratio at fs, 1.98 v, -40 c with
+* the resistor high, where two of them against a 3 ib mirror left only 1.2. the mirror need not match,
+* so it is shorter than the bias diode and loads the start of vbn less. a small switch on rd_en stands
+* between the long devices and pk, because with their own gates on rd_en they kicked pk high and parked
+* both rails as rd_en rose, and an nfet on rd_en holds pk low during the load
 xdetp pk rd_en pu1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdetr1 pu1 vssa pu2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdetr2 pu2 vssa pu3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,8 +70,8 @@ xkick wlc sinkg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * lvt, because at 1.5 v and -40 c a regular nfet with its gate at vdda hardly passes vbn
 xrefresh sinkg coarseb vbs vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xparkc wlc pk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the gates and the mim hang on vbn through about 120 kohm, so they neither load its start nor
-* pass a refresh step to the wlr sinks
+* the gates and the mim reach vbn through a long device, so they neither load its start nor pass a
+* refresh step to the wlr sinks. l=20 made the sink gates settle too late after the start at ss_cold
 xisolate_s vbn vdda vbs vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * phase of the shared wordline node wlx

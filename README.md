@@ -2,7 +2,7 @@
 
 maaload is a self-timed OTP trim loader for the 1.8 V domain of a SKY130 power-management chip. At power-up it reads a 64-bit calibration word from single-poly PMOS OTP cells and hands it to the chip's reference, oscillator and current-limit trims, with no clock from outside. Each bit compares the selected cell with the reference cell of its row, whose floating gate sits midway between the programmed and virgin states. A timing unit of its own, an SR latch closed through two current-starved delay stages, gives each bit one precharge and one evaluate phase and stops after bit 63.
 
-This release is the first transistor-level circuit. Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the sequencer is SystemVerilog that runs inside ngspice through d_cosim and Verilator. Nothing is drawn yet.
+This release adds the drawn read core. The sense amplifier, the timing unit and the OTP column are drawn by short Magic scripts with the kit's device generators, clean in Magic's and KLayout's DRC and matched by netgen, and every whole-circuit row is judged on their extracted netlists. The other blocks are hand-written SPICE subcircuits on the kit's devices, and the sequencer is SystemVerilog that runs inside ngspice through d_cosim and Verilator. The row drivers share one wordline node that sits on a coarse rail for the whole precharge and on the read-level rail for the whole evaluate, so a row change never reaches the read level, and the timing unit's latch pulses last until their stage has recovered, so no simulator step can lose them.
 
 ## Block diagram
 
@@ -14,25 +14,25 @@ This release is the first transistor-level circuit. Every analog block is a hand
   │ latch, two  │<───────── done ─────────│ counter, decoder │──> done
   │ starved dly │  pre, sae               │ output register  │
   └─────────────┘───────────┐             └──────────────────┘
-        │ vbn               v                  ^ dout   │ row[15:0] col[3:0] rd_en
+        │ vbn, pre          v                  ^ dout   │ row[15:0] col[3:0] rd_en
         │            ┌───────────┐ sin, sref ┌────────────┐ bl[3:0], blr ┌────────────────┐
         │            │ sense_amp │<──────────│ column_mux │<─────────────│ otp_column x5  │
         │            └───────────┘           └────────────┘              │ 4 data, 1 ref  │
         │                         ┌──────────────────┐  wl[15:0], sl     │                │
         └────────────────────────>│ row_drivers      │──────────────────>│                │
-                                  │ wlr = vdda - V_R │                   └────────────────┘
+                                  │ wlx on wlc / wlr │                   └────────────────┘
                                   └──────────────────┘
 ```
 
-| block | file | contents |
-|---|---|---|
-| otp_column | cells/otp_column.spice | 16 bit cells on one bitline (access, floating-gate and coupling pfets), used for the four data columns and the reference column |
-| row_drivers | cells/row_drivers.spice | 16 wordline drivers, the read-level rail wlr and its coarse rail, the selectline switch |
-| column_mux | cells/column_mux.spice | 4:1 transmission gates, bitline parking, an always-on twin on the reference bitline |
-| sense_amp | cells/sense_amp.spice | current-mirror comparator with precharge, enable and an output latch |
-| timing_unit | cells/timing_unit.spice | SR latch, two current-starved delay stages, res_xhigh_po bias, stop on done |
-| maaload | cells/maaload.spice | the level above, with the kit's sky130_fd_sc_hd__buf_2 cells on vccd between the sequencer and the array |
-| sequencer | rtl/sequencer.sv | 6-bit bit counter, row and column decoder, 64-bit output register held at zero until done |
+| block | file | drawn by | contents |
+|---|---|---|---|
+| otp_column | cells/otp_column.spice | layout/otp_column.tcl | one bit cell (access, floating-gate and coupling pfets) stepped sixteen times on one bitline, with a dummy row at each end; the same drawn column serves as the four data columns and the reference column |
+| row_drivers | cells/row_drivers.spice | | 16 wordline drivers on one shared node wlx, the read-level rail wlr and the coarse rail wlc with sinks kicked by the dump, the selectline switch, the bias detector |
+| column_mux | cells/column_mux.spice | | 4:1 transmission gates, bitline parking, an always-on twin on the reference bitline, sense inputs parked while rd_en is low |
+| sense_amp | cells/sense_amp.spice | layout/sense_amp.tcl | current-mirror comparator with precharge, enable and an output node parked by done; mirror pairs interdigitated with dummies |
+| timing_unit | cells/timing_unit.spice | layout/timing_unit.tcl | SR latch, two current-starved delay stages whose outputs are the latch pulses, res_xhigh_po bias, stop on done |
+| maaload | cells/maaload.spice | | the level above, with the kit's sky130_fd_sc_hd__buf_2 cells on vccd between the sequencer and the array |
+| sequencer | rtl/sequencer.sv | | 6-bit bit counter, row and column decoder gated by rd_en, 64-bit output register held at zero until done |
 
 ## Results
 
