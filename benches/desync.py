@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Co-simulation desyncs after reset release, counted from a load run's log."""
+"""Co-simulation desyncs after reset release, counted from a load run's log.
+
+d_cosim cannot roll the sequencer back when ngspice rejects a step, and prints the analog time and the
+time the sequencer has reached. The sequencer's registers change only on a rising clk edge, so a desync
+whose interval holds no rising edge of clk cannot change its state; the others are counted apart.
+"""
 import os
 import re
 import sys
@@ -7,6 +12,9 @@ from pathlib import Path
 
 MESSAGE = "XSPICE time is behind vtime"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+EDGES = 64
+# the bridges switch within their 0.45 to 0.55 band and a 1 ns delay of the measured crossing
+MARGIN = 2e-9
 
 
 def release_time(text):
@@ -17,24 +25,40 @@ def release_time(text):
     return float(found[0])
 
 
-def desync_times(text):
-    """The analog time of every desync message, which d_cosim prints on the line after it."""
+def clock_edges(text):
+    """The rising edges of clk that the bench lists, one for each bit."""
+    edges = [float(value) for value in re.findall(rf"^\s*clk rises at\s+({NUMBER})\s*$", text, re.MULTILINE)]
+    if len(edges) != EDGES:
+        raise ValueError(f"the log lists {len(edges)} rising edges of clk, not {EDGES}")
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise ValueError("the rising edges of clk are not in order")
+    return edges
+
+
+def desyncs(text):
+    """(analog time, sequencer time) of every desync message, from the two lines after it."""
     lines = text.splitlines()
-    times = []
+    found = []
     for number, line in enumerate(lines):
         if MESSAGE not in line:
             continue
-        following = lines[number + 1] if number + 1 < len(lines) else ""
-        match = re.match(rf"\s*XSPICE\s+({NUMBER})\s*$", following)
-        if not match:
-            raise ValueError(f"line {number + 2}: no XSPICE time after a desync message")
-        times.append(float(match[1]))
-    return times
+        pair = lines[number + 1:number + 3]
+        analog = re.match(rf"\s*XSPICE\s+({NUMBER})\s*$", pair[0]) if pair else None
+        cosim = re.match(rf"\s*Cosim\s+({NUMBER})\s*$", pair[1]) if len(pair) > 1 else None
+        if not (analog and cosim):
+            raise ValueError(f"line {number + 2}: no XSPICE and Cosim times after a desync message")
+        found.append((float(analog[1]), float(cosim[1])))
+    return found
 
 
-def count_after_release(text):
+def count(text):
+    """Desyncs after reset release, and those of them whose interval holds a rising edge of clk."""
     release = release_time(text)
-    return sum(1 for time in desync_times(text) if time > release)
+    edges = clock_edges(text)
+    late = [(analog, cosim) for analog, cosim in desyncs(text) if analog > release]
+    at_edges = [pair for pair in late
+                if any(pair[0] - MARGIN <= edge <= max(pair) + MARGIN for edge in edges)]
+    return len(late), len(at_edges)
 
 
 def main(argv=None):
@@ -45,11 +69,12 @@ def main(argv=None):
         print(f"desync: {log} is missing", file=sys.stderr)
         return 1
     try:
-        count = count_after_release(log.read_text(errors="replace"))
+        total, at_edges = count(log.read_text(errors="replace"))
     except ValueError as error:
         print(f"desync: {log}: {error}", file=sys.stderr)
         return 1
-    print(f"desyncs = {count}")
+    print(f"desyncs = {total}")
+    print(f"desyncs_at_clk = {at_edges}")
     return 0
 
 

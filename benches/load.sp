@@ -82,6 +82,14 @@ foreach node xmacro.pre xmacro.sae clk
 end
 print edges_after_done
 
+* rising edges of clk for the desync count, as lines that carry no figure
+let k = 1
+while k <= 64
+  meas tran clk_rise when v(clk)=$&half rise=$&k
+  echo "clk rises at $&clk_rise"
+  let k = k + 1
+end
+
 * bits that reach the trims before done
 let before = tdone - 2n
 let word_before_done = 0

@@ -116,8 +116,8 @@ The changes that the first circuit made to the plan were reviewed once more by r
    * - C9
      - A whole-circuit load at tt with ``set xtrtol=7`` read 10 of 64 bits wrong, many of them the first or last read of a row, with 17 co-simulation desyncs.
      - a passing read_word that a small change of numerics breaks
-     - The row change no longer reaches wlr (C6). Every co-simulation desync after reset release is counted from the load run's log.
-     - ``load.desyncs`` (row cosim_sync), and the runs in Co-simulation desyncs and the row change
+     - The error came from the co-simulation: the sense output was right at every clk edge, and a desync counted one clk edge twice. The row change no longer reaches wlr (C6). Every co-simulation desync after reset release is counted from the load run's log, and those whose undone step holds a rising clk edge fail the load.
+     - ``load.desyncs_at_clk`` (row cosim_sync), ``load.desyncs``, and the runs in Co-simulation desyncs and the row change
    * - C10
      - The bias detector's pull-down beat its pull-ups by only about 1.2 at fs, 1.98 V, -40 C with the resistors high.
      - wlr held parked at a crossing
