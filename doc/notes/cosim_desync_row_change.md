@@ -8,6 +8,10 @@ The same load was run again on the present circuit (rebuilt row drivers, drawn r
 |---|---|---|---|
 | trtol=1 | 0 | 0 | 37.35 us |
 | xtrtol=7 | 1 (bit 54) | 22 | 36.64 us |
+| trtol=1, reltol=1e-4 | 0 | 0 | 38.23 us |
+| trtol=1, 5 ns maximum step | 0 | 0 | 38.15 us |
+
+Both tighter runs read the same word (0xA5A5A5A5A5A5A5A5). Their load times are 2.1 to 2.4% longer than at the bench's 20 ns maximum step and default reltol, because the timing unit's latch flips a little early at coarse steps (Time step study of the timing bench). The load_time row has ample room for that, and the timing bench gives the load time at a 2 ns step (row load_time_derated).
 
 In the xtrtol=7 run the sense output was right at every rising edge of clk around bit 54: dout was 1.83 V at the edge that stores bit 53 and 0 V at the edge that stores bit 54. A desync was printed at 33.933 us, inside the clk edge that stores bit 53, and the load ended 0.71 us early, one bit period. The sequencer therefore counted one clk edge twice when ngspice rejected a step across it and redid it, and stored a held value in the wrong bit. The analog read and the row change were not at fault: bit 54 is the third read of row 13.
 
