@@ -102,7 +102,7 @@ The changes that the first circuit made to the plan were reviewed once more by r
      - From the parked state the coarse rail started late and slowly, so after the minimum reset the first row's dump stepped wlr by 15 to 30 mV, and no bench measured the first row.
      - wordline_step and wordline_settle missed at the first row
      - The row drivers were rebuilt around one shared node with a coarse and a fine phase on the edges of pre, and a coarse rail that rests at wlr (Shared coarse and fine phase of the row drivers). The minimum reset is 3 us, from the slower start of both rails at ss_cold.
-     - the wordline bench starts both rails parked, raises rd_en and the first row after exactly the minimum reset, and judges that row's step and settling with the others (rows wordline_step and wordline_settle); ``wordline.wlc_enable_mv``
+     - the wordline bench starts both rails parked, raises rd_en and the first row after exactly the minimum reset, and judges that row's step and settling with the others (rows wordline_step and wordline_settle); ``wordline.wlr_start_us`` (row rail_start); ``wordline.wlc_enable_mv``
    * - C7
      - readpath stepped the sense input only upwards, and never read a shifted cell as the first bit after rd_en, when the reference branch starts from off.
      - sense_settle and read_margin blind in the harder direction
@@ -122,4 +122,4 @@ The changes that the first circuit made to the plan were reviewed once more by r
      - The bias detector's pull-down beat its pull-ups by only about 1.2 at fs, 1.98 V, -40 C with the resistors high.
      - wlr held parked at a crossing
      - The detector has four l=20 pull-ups in series behind a small switch, and an nfet on rd_en holds pk low during the load.
-     - the crossing fs_cold_1v98_high (Crossings)
+     - the crossing fs_cold_1v98_high (Crossings), where the rails start within the row rail_start
