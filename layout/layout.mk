@@ -7,7 +7,7 @@ layout: $(LAYOUT_GDS)
 
 # magic exits with 0 after a Tcl error, so the GDS itself is the check.
 # each script writes the GDS named by GDS_OUT
-build/gds/%.gds: layout/%.tcl layout/layout.mk
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/layout.mk
 	rm -rf build/gds/$* $@
 	mkdir -p build/gds/$*
 	cd build/gds/$* && GDS_OUT=$(abspath $@) $(MAGIC) $(abspath $<) > magic.log 2>&1 < /dev/null

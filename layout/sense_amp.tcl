@@ -2,16 +2,7 @@
 # created in memory before it is loaded, never read from there
 cellname create sense_amp
 load sense_amp -silent
-drc off
-units microns
-snap internal
-
-proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # device pads
 # cx is the gate centre and db the bottom of the diffusion. the generator places the bounding

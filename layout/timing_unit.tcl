@@ -1,15 +1,6 @@
 cellname create timing_unit
 load timing_unit -silent
-drc off
-units microns
-snap internal
-
-proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
+source [file join [file dirname [info script]] common.tcl]
 
 proc via1 {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
