@@ -36,30 +36,57 @@ This release adds the drawn read core. The sense amplifier, the timing unit and 
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from the `signoff run` that CI made of this release on 2026-12-20, with the worst corner named. Mismatch rows use 50 fixed-seed samples at each corner.
+Figures come from the `signoff run` of both configurations that CI made of this release on 2026-12-21 (`.ci/run` on a clean clone), with the worst corner and the mismatch sample named. "Extracted" means the three drawn cells from their extracted netlists (capacitance only) and nothing else in the circuit; "extracted core" means the drawn sense amplifier, timing unit and OTP column extracted, with the row drivers, the column mux and the kit buffers as schematics. Mismatch rows use 50 fixed-seed samples at each of the five corners.
 
-| row | limit | worst figure | where | status |
+| row | limit | worst figure | where | from | status |
+|---|---|---|---|---|---|
+| word loaded with no bit error, tt (load_typical) | 0 | 0 | tt, both words | extracted core | met |
+| checkerboard and inverse words, every corner (read_word) | 0 | 0 | five corners, both words | extracted core | met |
+| reset release to done (load_time) | 80 us | 58.34 us | ss_cold, inverse word | extracted core | met |
+| reset release to first evaluate (timing_start) | 2 us | 0.498 us | ss_cold, inverse word | extracted core | met |
+| timing-unit edges after done (timing_stop) | 0 | 0 | every corner | extracted core | met |
+| supply current during the load (supply_current) | 15 uA | 9.75 uA | tt | extracted core | met |
+| standby current (standby_current) | 200 nA | 2.29 nA | tt | extracted core | met |
+| standby current, hot (standby_current_hot, stretch) | 1 uA | 14.0 nA | ff_hot | extracted core | met |
+| mismatch reads, shifted cells (read_margin) | 0 wrong | 0 of 250 | every sample | extracted core | met |
+| drawn sense amplifier decides shifted cells (core_read) | 0 wrong | 0 | every corner | extracted | met |
+| drawn timing unit starts after reset (core_start) | 2 us | 0.496 us | ss_cold | extracted | met |
+| shifted cells of the drawn column against the reference (core_column) | at least 0 | 34.7 mV | sf_cold | extracted | met |
+| reference cell current (reference_current) | at least 0.2 uA | 0.626 uA | ss_cold | extracted core | met |
+| programmed cell current (programmed_current) | 1 to 3 uA | 1.97 uA | tt | extracted core | met |
+| gate-referred margin of a shifted cell (gate_margin) | at least 16 mV | 34.8 mV | sf_cold | extracted core | met |
+| leakage of 15 unselected cells (column_leakage) | at most 10% | 1.62% | ff_hot | extracted core | met |
+| wlr step on a row change (wordline_step) | at most 20 mV | 3.21 mV | sf_cold | extracted core | met |
+| wlr settling on a row change (wordline_settle) | at most 125 ns | 104.7 ns | ff_hot | extracted core | met |
+| start of the read-level rail after bias starts (rail_start) | at most 2.5 us | 2.33 us | ss_cold | extracted core | met |
+| load time derated by R(T)/R(25 C) (load_time_derated) | at most 80 us | 69.5 us | ss_cold | extracted | met |
+| precharge phase (precharge) | at least 125 ns | 185.1 ns | ff_hot | extracted | met |
+| timing-unit edges after done, unit alone (timing_quiet) | 0 | 0 | every corner | extracted | met |
+| shortest latch pulse at half rail (timing_pulse) | at least 10 ns | 22.8 ns | ff_hot | extracted | met |
+| smallest latch pulse peak against vdda (timing_pulse_swing) | at least 95% | 104.2% | ff_hot | extracted | met |
+| shifted cells read with no mismatch, first read after rd_en, both steps (read_nominal) | 0 wrong | 0 | every corner | extracted core | met |
+| precharge left after the sense input settles (sense_settle) | at least 0 | 69.6 ns | ff_hot | extracted core | met |
+| word bits reaching the trims before done (word_quiet) | 0 | 0 | every corner | extracted core | met |
+| sense output 2 ms after done (sense_parked) | at most 0.1 V | 49 uV | sf_cold | extracted | met |
+| desyncs whose undone step holds a clk edge (cosim_sync) | 0 | 0 | every corner | extracted core | met |
+| standby current drift, 3-5 us against 5-5.9 us after done (standby_settled) | at most 10 nA | 0.61 nA | ff_hot | extracted core | met |
+| model load time against the transistors, logic bench, Icarus reset, flow rows | | not measured | | | open, see signoff/pending |
+
+Both planted faults of signoff/maaload.toml are caught (bias_segments by precharge, reference_ratio by read_nominal at ff_hot), and the missing contact of signoff/read_core.toml by LVS. The three drawn cells have no DRC error in Magic or in the kit's KLayout deck and match their schematics in netgen. At the crossings outside the five corners (`make crossings`, the page Crossings in doc/, run on commit 36cab92, whose cells, benches and extracted netlists this release keeps) no block missed a row.
+
+At tt the timing unit starts 0.29 us after reset release and runs the 64 cycles in 37.4 us (load bench, tt, extracted core). Reset must be held for at least 3 us, which covers the start of the read-level rail at the slowest corner with the resistor's temperature coefficient that ngspice leaves out. The model, the logic bench and the sequencer's flow are not built yet, and their rows stand in signoff/pending with the rest of the open work.
+
+### Run time
+
+| run | CPU time | time points | Newton iterations | aim |
 |---|---|---|---|---|
-| both words loaded with no bit error, tt (load_typical) | 0 | 0 | tt, both words | met |
-| checkerboard and inverse words, every corner (read_word) | 0 | 0 | all five corners | met |
-| reset release to done (load_time) | 80 us | 56.9 us | ss_cold | met |
-| reset release to first evaluate (timing_start) | 2 us | 0.455 us | ss_cold | met |
-| timing-unit edges after done (timing_stop) | 0 | 0 | every corner | met |
-| supply current during the load, tt | 15 uA | 8.88 uA | tt | met |
-| standby current, tt | 200 nA | 24.6 nA | tt | met |
-| standby current, ff_hot (stretch) | 1 uA | 6.0 uA | ff_hot | missed, gates nothing |
-| mismatch reads, shifted cells (read_margin) | 0 wrong | 1 of 250 | ff_hot sample 22 | open, see signoff/pending |
-| reference cell current | at least 0.2 uA | 0.656 uA | ss_cold | met |
-| gate-referred margin of a shifted cell | at least 16 mV | 33.8 mV | sf_cold | met |
-| leakage of 15 unselected cells | at most 10% | 1.35% | ff_hot | met |
-| wlr step on a row change | at most 20 mV | 2.49 mV | ff_hot | met |
-| wlr settling on a row change | at most 125 ns | 168.8 ns | ff_hot | open, see signoff/pending |
-| load time derated by R(T)/R(25 C) | at most 80 us | 69.3 us | ss_cold | met |
-| precharge phase | at least 125 ns | 207 ns | ff_hot | met |
-| sense input settling, precharge left | at least 0 | 115 ns | ff_hot | met |
-| word bits reaching the trims before done | 0 | 0 | every corner | met |
+| one load, tt | 12.9 min | 12,862 accepted, 5,175 rejected; 201 a bit | 102,342; 1,599 a bit | |
+| one load, ss_cold | 14.1 min | 14,311 accepted, 5,584 rejected; 224 a bit | 108,109; 1,689 a bit | 8 min, missed |
+| one readpath sample, tt | 10.3 s (3.7 s phases, 6.6 s read) | | | 15 s, met |
+| one readpath sample, ss_cold | 12.0 s (1.7 s phases, 10.2 s read) | | | 15 s, met |
+| CI, whole | 225 to 238 core-min, 31 to 37 min on 8 cores | | | 200 core-min and 30 min on 8 cores, missed |
 
-At tt the timing unit starts 0.28 us after reset release, runs the 64 cycles in 38.1 us and gives no edge after done (load bench, tt, schematic). Reset must be held for at least 2 us, which covers the start of the read-level rail at the slowest corner. The model, the logic bench and the sequencer's flow are not built yet, and their rows stand in signoff/pending with the rest of the open work.
+The loads are ngspice 45 runs with `rusage` of the decks that `signoff sim` wrote for the extracted core (3,764 circuit equations, 742 MOS devices), two at a time on an 8-core machine; the readpath samples are the decks of the CI run above (tt sample 1, ss_cold sample 34) rerun one at a time on an idle machine. Ten loads, five corners by two words, take two thirds of CI's CPU time; the note Whole-circuit load run time in doc/notes/ tells what was tried.
 
 ## Use
 
@@ -67,19 +94,25 @@ signoff, the sign-off command installed on this machine, is a tool the project n
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer library and runs one whole-circuit load at tt, printing the loaded word, the load time and the supply currents |
-| `make test` | builds everything from source, runs the project's own tests, then `signoff run` on signoff/maaload.toml, and prints signoff/pending |
+| `make` | builds the sequencer library and the drawn cells and runs one whole-circuit load at tt, printing the loaded word, the load time and the supply currents |
+| `make layout` | draws sense_amp, timing_unit and otp_column with Magic into build/gds/ |
+| `make pictures` | writes the pictures of the drawn cells in doc/layout/ from their GDS |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst |
+| `make cases` | characterises the stored state and writes tests/cases/ |
+| `make test` | builds everything from source, runs the project's own tests, then `signoff run` on signoff/read_core.toml and signoff/maaload.toml, and prints signoff/pending |
 
-`make test` is what CI runs (.ci/run). It took 46 minutes on 8 cores on 2026-12-20, over its 30-minute aim, because a whole-circuit load takes 11 to 25 minutes of one core and the load bench runs ten times. `make` takes about 20 minutes for the same reason.
+`make test` is what CI runs (.ci/run).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block |
+| layout/ | one Magic script per drawn cell, and the make rules that run them |
 | rtl/ | the sequencer, its d_cosim wrapper and its build |
-| benches/ | ngspice testbenches, each printing `name = value` |
+| benches/ | ngspice testbenches, each printing `name = value`, the two-pass read-path bench and the load bench's desync count |
 | sizing/ | gm/ID and delay tables from ngspice sweeps (`make sizing`), and the stored-state characterisation (`make cases`) |
-| tests/ | the project's own tests, and in tests/cases/ the generated stored state and word patterns |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, and in doc/notes/ a note on each design failure met |
+| crossings/ | the configuration and runner of the crossing runs |
+| tests/ | the project's own tests, the planted faults in tests/faults/, and in tests/cases/ the generated stored state and word patterns |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review table, the crossing results, the pictures of the drawn cells, and in doc/notes/ a note on each design failure met |

@@ -1,5 +1,17 @@
 # Whole-circuit load run time
 
-A load at tt takes about 16 minutes of one core (load bench, schematic), against the plan's 5 minutes. The circuit holds about 1100 BSIM4 devices, and each Newton iteration costs about 9 ms of device evaluation. Between edges the time step sits at its 20 ns ceiling, but every edge of the timing unit, the sequencer outputs, the kit buffers and the sense decision takes 50 to 80 time points at 5 to 7 iterations each, about 300 time points per bit.
+## Where the time goes
 
-Solver settings were tried on a 4 us window of the whole circuit at tt, each alone: a 50 ns step ceiling, reltol 2e-3, gear integration, xmu 0.3 and 0.1, trtol 7, KLU and device bypass. None cut the analysis time by more than 10%, and gear, xmu and KLU made it longer. The bench now runs one load instead of two. It starts from the state that done leaves, with the bias and both wordline rails at vssa, and releases reset after exactly the minimum reset width, so the single load is the one after the shortest reset. The start-up of the bias from a dead supply is shown in the timing bench instead.
+The first whole-circuit load took about 16 minutes of one core at tt on an idle machine and 28 minutes on a busy one (load bench, schematic), against the plan's 5 minutes. The circuit held about 1100 BSIM4 devices and 4,996 circuit equations, each Newton iteration cost about 9 ms of device evaluation, and each bit took about 300 time points. Between edges the time step sits at its 20 ns ceiling, but every edge of the timing unit, the sequencer outputs, the kit buffers and the sense decision takes tens of time points at 5 to 7 iterations each. ngspice holds trtol at 1 once XSPICE devices are present (Co-simulation desyncs and the row change), and 27% of the time points were rejected on truncation error, none on Newton failure: on a window of the whole circuit at tt a run with itl4 = 40 gave the same iteration and time-point counts as the default.
+
+## What was tried
+
+1. Solver settings, each alone, on a 4 us window of the whole circuit at tt: a 50 ns step ceiling, reltol 2e-3, gear integration, xmu 0.3 and 0.1, trtol 7, KLU and device bypass. None cut the analysis time by more than 10%; gear, xmu and KLU made it longer. The loosened ones are not used.
+2. The circuit. The row drivers now share one wordline node on two rails (Shared coarse and fine phase of the row drivers) and each row driver is five transistors; the timing unit's latch pulses are its stage outputs. The extracted read core with its wire loads taken out of the schematics leaves 742 MOS devices (otp_column 5 x 54, row drivers 210, kit buffers 22 x 6, timing unit 63, sense amplifier 36, column mux 31) and 3,764 equations. A load at tt now takes 12.9 minutes of one core (12,862 accepted and 5,175 rejected time points, 102,342 iterations, 201 time points and 1,599 iterations a bit) and 14.1 minutes at ss_cold (14,311 and 5,584, 108,109 iterations, 224 time points and 1,689 iterations a bit); ngspice 45 with rusage on the decks that signoff sim wrote for the extracted read core, two runs at a time on an 8-core machine.
+3. Gear integration on the whole load at tt, same deck: 20.7 minutes of one core on a loaded machine, 143,109 iterations against 102,342, and the same word, load time within 0.2% and standby current within 0.1%. Gear is not used.
+
+The bench runs one load, from the state that done leaves, with the bias and both wordline rails at vssa, and releases reset after exactly the minimum reset width, so the single load is the one after the shortest reset. The start-up of the bias from a dead supply is shown in the timing bench instead.
+
+## What stays open
+
+The aim of 8 minutes at ss_cold is missed by 6 minutes, and signoff/pending lists it. The kit buffers are part of the architecture, and the remaining devices each serve the read. Ten loads (five corners, two words) are two thirds of CI's CPU time.
