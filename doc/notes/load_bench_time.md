@@ -2,7 +2,9 @@
 
 ## Where the time goes
 
-The first whole-circuit load took about 16 minutes of one core at tt on an idle machine and 28 minutes on a busy one (load bench, schematic), against the plan's 5 minutes. The circuit held about 1100 BSIM4 devices and 4,996 circuit equations, each Newton iteration cost about 9 ms of device evaluation, and each bit took about 300 time points. Between edges the time step sits at its 20 ns ceiling, but every edge of the timing unit, the sequencer outputs, the kit buffers and the sense decision takes tens of time points at 5 to 7 iterations each. ngspice holds trtol at 1 once XSPICE devices are present (Co-simulation desyncs and the row change), and 27% of the time points were rejected on truncation error, none on Newton failure: on a window of the whole circuit at tt a run with itl4 = 40 gave the same iteration and time-point counts as the default.
+The first whole-circuit load took about 16 minutes of one core at tt on an idle machine and 28 minutes on a busy one (load bench, schematic), against the plan's 5 minutes. The circuit held about 1100 BSIM4 devices and 4,996 circuit equations, each Newton iteration cost about 9 ms of device evaluation, and each bit took about 300 time points. Between edges the time step mostly reaches its 20 ns ceiling, but every edge of the timing unit, the sequencer outputs, the kit buffers and the sense decision takes tens of time points at 5 to 7 iterations each. ngspice holds trtol at 1 once XSPICE devices are present (Co-simulation desyncs and the row change), and 27% of the time points were rejected on truncation error, none on Newton failure: on a window of the whole circuit at tt a run with itl4 = 40 gave the same iteration and time-point counts as the default.
+
+A window of the load at tt (extracted core, reset release and six cycles, 7.5 us) shows where the time points sit: about 190 accepted points a cycle, of which 62% are shorter than 1 ns and cover 7% of the time, while 12% sit at the 20 ns ceiling and cover 70% of it. Each of the four edges of the timing unit in a cycle (pre and sae, each way) takes 40 to 60 points, with the sense input's settling after a column change and the sense decision inside them; a restart after a breakpoint of the co-simulation, where the step doubles from tens of picoseconds, comes only about three times a cycle. Between edges, the latch nodes of the timing unit, sae and the buffered column selects ring from point to point by 0.5 to 4 mV, the trapezoidal rule's undamped mode on stiff nodes, and hold the step near 2 ns there. Damping it does not pay: on the same window, xmu = 0.45 and 0.40 gave 1,665 and 1,656 accepted points against 1,702 with the same iterations, and gear 2,586 accepted and 1,041 rejected against 641.
 
 ## What was tried
 
