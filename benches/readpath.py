@@ -17,7 +17,7 @@ PHASES = ROOT / "benches/readpath_phases.sp"
 READ = ROOT / "benches/readpath.sp"
 PHASE_NAMES = ["tpre_d", "tsae_d", "tgap_d", "tper_d"]
 READ_NAMES = ["wrong_reads", "settle_slack_ns"]
-AROUND = ["column_mux"]
+AROUND = ["row_drivers", "column_mux"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

@@ -3,6 +3,8 @@ readpath, one data column against the reference column, with the phases of its o
 
 * the derated phases of the timing unit come from the first pass (benches/readpath.py)
 .param ton=0.5u edge=2n
+* the sequencer's row and column outputs follow the rise of pre by about 3 ns (load bench, tt)
+.param ts=3n
 
 vdda vdda 0 {vdd}
 
@@ -19,42 +21,32 @@ ctclk tclk 0 5f
 * for three bit periods, and the same cell is read again as sin steps down (cycle 4). row 12 follows
 * with a virgin neighbour for one period, then the shifted programmed cell as sin steps up (cycle 6).
 * a bitline's history can only help a programmed cell, so one period is enough before it
-vrow3 row3_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {ton+5*tper_d} {vdd} {ton+5*tper_d+edge} 0)
+vrow3 row3_s 0 pwl(0 0 {ton+ts} 0 {ton+ts+edge} {vdd} {ton+ts+5*tper_d} {vdd} {ton+ts+5*tper_d+edge} 0)
 rrow3 row3_s row3 1k
-vrow12 row12_s 0 pwl(0 0 {ton+5*tper_d} 0 {ton+5*tper_d+edge} {vdd})
+vrow12 row12_s 0 pwl(0 0 {ton+ts+5*tper_d} 0 {ton+ts+5*tper_d+edge} {vdd})
 rrow12 row12_s row12 1k
-vc0 c0_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd} {ton+tper_d} {vdd} {ton+tper_d+edge} 0 {ton+4*tper_d} 0 {ton+4*tper_d+edge} {vdd} {ton+5*tper_d} {vdd} {ton+5*tper_d+edge} 0 {ton+6*tper_d} 0 {ton+6*tper_d+edge} {vdd})
+vc0 c0_s 0 pwl(0 0 {ton+ts} 0 {ton+ts+edge} {vdd} {ton+ts+tper_d} {vdd} {ton+ts+tper_d+edge} 0 {ton+ts+4*tper_d} 0 {ton+ts+4*tper_d+edge} {vdd} {ton+ts+5*tper_d} {vdd} {ton+ts+5*tper_d+edge} 0 {ton+ts+6*tper_d} 0 {ton+ts+6*tper_d+edge} {vdd})
 rc0 c0_s c0 1k
-vc1 c1_s 0 pwl(0 {vdd} {ton} {vdd} {ton+edge} 0 {ton+tper_d} 0 {ton+tper_d+edge} {vdd} {ton+4*tper_d} {vdd} {ton+4*tper_d+edge} 0 {ton+5*tper_d} 0 {ton+5*tper_d+edge} {vdd} {ton+6*tper_d} {vdd} {ton+6*tper_d+edge} 0)
+vc1 c1_s 0 pwl(0 {vdd} {ton+ts} {vdd} {ton+ts+edge} 0 {ton+ts+tper_d} 0 {ton+ts+tper_d+edge} {vdd} {ton+ts+4*tper_d} {vdd} {ton+ts+4*tper_d+edge} 0 {ton+ts+5*tper_d} 0 {ton+ts+5*tper_d+edge} {vdd} {ton+ts+6*tper_d} {vdd} {ton+ts+6*tper_d+edge} 0)
 rc1 c1_s c1 1k
 vpre pre_s 0 pulse(0 {vdd} {ton} {edge} {edge} {tpre_d-edge} {tper_d})
 rpre pre_s pre 1k
 vsae sae_s 0 pulse(0 {vdd} {ton+tpre_d+tgap_d} {edge} {edge} {tsae_d-edge} {tper_d})
 rsae sae_s sae 1k
 
-* wordline rail as row_drivers builds it, a diode of the floating-gate length on a vbn mirror
-xrail wlr wlr vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink wlr vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcrail wlr 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xslsw sl rdenb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vrdenb rdenb_s 0 pwl(0 {vdd} {ton} {vdd} {ton+edge} 0)
-rrdenb rdenb_s rdenb 1k
+* the row drivers, with every row but 3 and 12 deselected
 vrden rden_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd})
 rrden rden_s rden 1k
-
-* drivers of the two rows read, every other wordline idle at vdda
-xup3 wl3 row3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn3 wl3 row3 wlr 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup12 wl12 row12 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn12 wl12 row12 wlr 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrows 0 0 0 row3 0 0 0 0 0 0 0 0 row12 0 0 0 rden pre vbn
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda 0 row_drivers
 
 * the data column, its reference, and the column read before it
-xdata bl0 sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vdda vdda vdda vdda 0 otp_column
-xref blr sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vdda vdda vdda vdda 0 otp_column
-xnext bl1 sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vdda vdda vdda vdda 0 otp_column
+xdata bl0 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
+xref blr sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
+xnext bl1 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
 
 * the two other columns of the mux as one programmed column, so the shared park level sits high
-xother blo sl vdda vdda vdda wl3 vdda vdda vdda vdda vdda vdda vdda vdda wl12 vdda vdda vdda vdda 0 otp_column
+xother blo sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
 xmux c0 c1 0 0 rden bl0 bl1 blo blo blr sin sref vdda 0 column_mux
 xsense sin sref pre sae 0 dout vdda 0 sense_amp
 
@@ -99,6 +91,8 @@ let ton = 0.5u
 let tstop = ton + 7*tper_d + 50n
 tran 20n $&tstop
 let half = v(vdda)[0]/2
+let ts = 3n
+* ts, as the .param above
 let t4 = ton + 4*tper_d
 let t6 = ton + 6*tper_d
 let tfirst = ton + tper_d + 5n
@@ -109,23 +103,20 @@ meas tran dout_virgin find v(dout) at=$&tv
 meas tran dout_programmed find v(dout) at=$&tp
 let wrong_reads = (dout_first gt half) + (dout_virgin gt half) + (dout_programmed lt half)
 echo "wrong_reads = $&wrong_reads"
-* settling of sin within precharge after each column select, to 5 mV of its level at the end of evaluate
-* the decision kicks sin by a few mV during evaluate, which the window leaves out
+* settling of sin after each column select, to 5 mV of its level when evaluate starts. the end of
+* evaluate is no reference: once dout has resolved, the decision pulls sin by up to 7 mV (ff_hot)
 let settle_slack_ns = 1e9
-foreach tsel $&t4 $&t6
-  let tend = $tsel + tpre_d + tgap_d + tsae_d
-  let tpre_end = $tsel + tpre_d
-  meas tran sin_end find v(sin) at=$&tend
-  meas tran sin_pre find v(sin) at=$&tpre_end
-  if abs(sin_pre - sin_end) > 5m
-    let tpre_end = tend
-  end
-  let outside = (abs(v(sin) - sin_end) gt 5m) and (time ge $tsel) and (time le tpre_end)
+* the column changes ts after pre rises, and the precharge left is counted from its end
+foreach tcycle $&t4 $&t6
+  let tsel = $tcycle + ts
+  let tref = $tcycle + tpre_d + tgap_d
+  meas tran sin_ref find v(sin) at=$&tref
+  let outside = (abs(v(sin) - sin_ref) gt 5m) and (time ge tsel) and (time le tref)
   let last = vecmax(time * outside)
-  if last < $tsel
-    let last = $tsel
+  if last < tsel
+    let last = tsel
   end
-  let slack = (tpre_d - (last - $tsel))*1e9
+  let slack = ($tcycle + tpre_d - last)*1e9
   if slack < settle_slack_ns
     let settle_slack_ns = slack
   end

@@ -10,7 +10,8 @@ xtiming trst tdone tpre_o tsae_o tclk vbn vdda 0 timing_unit
 ctpre tpre_o 0 20f
 ctsae tsae_o 0 20f
 ctclk tclk 0 5f
-* the read-level rail's sink on vbn, as in the read
+* the gate load of the read-level rail's three sinks on vbn, as one device of their width, with a diode
+* that holds its drain in saturation; the read itself runs through the row drivers
 xrail wlr wlr vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink wlr vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcrail wlr 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -123,3 +123,21 @@ The changes that the first circuit made to the plan were reviewed once more by r
      - wlr held parked at a crossing
      - The detector has four l=20 pull-ups in series behind a small switch, and an nfet on rd_en holds pk low during the load.
      - the crossing fs_cold_1v98_high (Crossings), where the rails start within the row rail_start
+
+Found in the project's own review
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - readpath read through a stand-in rail whose diode ran at three times the current density of the row drivers' rail, so every cell saw wlr 119 mV lower than in the macro, and a row change reached wlr directly. sense_settle took the sense input's level at the end of evaluate, after the decision has pulled it, and a reference mirror copied 1.36 times too wide was caught by read_nominal only through that gentler read.
+     - read_margin, read_nominal and sense_settle judged on a read that the macro does not make
+     - readpath reads through the row_drivers block (Read-path bench at the wrong wordline level). sense_settle measures against the sense input at the start of evaluate. The sense amplifier's trip has a bench and a row of its own, which catches the wrong mirror ratio.
+     - ``readpath.wrong_reads`` (rows read_nominal, read_margin, core_read), ``readpath.settle_slack_ns`` (row sense_settle), ``sensetrip.trip_error_pct`` (row sense_trip), the planted fault reference_ratio

@@ -65,8 +65,11 @@ def test_check_phases_catches_a_bad_measure():
 
 
 def test_blocks_missing():
-    assert readpath.blocks_missing(".subckt sense_amp a b\n.ends\n") == ["column_mux"]
-    assert readpath.blocks_missing(".SUBCKT column_mux col0 col1\n.ends\n") == []
+    assert readpath.blocks_missing(".subckt sense_amp a b\n.ends\n") == ["row_drivers", "column_mux"]
+    assert readpath.blocks_missing(".SUBCKT column_mux col0 col1\n.ends\n") == ["row_drivers"]
+    # the row driver of one row alone is not the block
+    assert readpath.blocks_missing(".subckt row_driver row wl\n.ends\n.subckt column_mux a\n.ends\n") == ["row_drivers"]
+    assert readpath.blocks_missing(".subckt row_drivers r0\n.ends\n.SUBCKT column_mux col0 col1\n.ends\n") == []
 
 
 def test_main_without_signoff_fails(monkeypatch, capsys):
