@@ -49,6 +49,7 @@ Figures come from the `signoff run` of both configurations that CI made of this 
 | standby current (standby_current) | 200 nA | 2.29 nA | tt | extracted core | met |
 | standby current, hot (standby_current_hot, stretch) | 1 uA | 14.0 nA | ff_hot | extracted core | met |
 | mismatch reads, shifted cells (read_margin) | 0 wrong | 0 of 250 | every sample | extracted core | met |
+| trip of the sense amplifier from equal currents (sense_trip) | at most 19% | 13% | ff_hot | extracted | met |
 | drawn sense amplifier decides shifted cells (core_read) | 0 wrong | 0 | every corner | extracted | met |
 | drawn timing unit starts after reset (core_start) | 2 us | 0.496 us | ss_cold | extracted | met |
 | shifted cells of the drawn column against the reference (core_column) | at least 0 | 34.7 mV | sf_cold | extracted | met |
@@ -65,14 +66,14 @@ Figures come from the `signoff run` of both configurations that CI made of this 
 | shortest latch pulse at half rail (timing_pulse) | at least 10 ns | 22.8 ns | ff_hot | extracted | met |
 | smallest latch pulse peak against vdda (timing_pulse_swing) | at least 95% | 104.2% | ff_hot | extracted | met |
 | shifted cells read with no mismatch, first read after rd_en, both steps (read_nominal) | 0 wrong | 0 | every corner | extracted core | met |
-| precharge left after the sense input settles (sense_settle) | at least 0 | 69.6 ns | ff_hot | extracted core | met |
+| precharge left after the sense input settles (sense_settle) | at least 0 | 44.7 ns | ff_hot | extracted core | met |
 | word bits reaching the trims before done (word_quiet) | 0 | 0 | every corner | extracted core | met |
 | sense output 2 ms after done (sense_parked) | at most 0.1 V | 49 uV | sf_cold | extracted | met |
 | desyncs whose undone step holds a clk edge (cosim_sync) | 0 | 0 | every corner | extracted core | met |
 | standby current drift, 3-5 us against 5-5.9 us after done (standby_settled) | at most 10 nA | 0.61 nA | ff_hot | extracted core | met |
 | model load time against the transistors, logic bench, Icarus reset, flow rows | | not measured | | | open, see signoff/pending |
 
-Both planted faults of signoff/maaload.toml are caught (bias_segments by precharge, reference_ratio by read_nominal at ff_hot), and the missing contact of signoff/read_core.toml by LVS. The three drawn cells have no DRC error in Magic or in the kit's KLayout deck and match their schematics in netgen. At the crossings outside the five corners (`make crossings`, the page Crossings in doc/, run on commit 36cab92, whose cells, benches and extracted netlists this release keeps) no block missed a row.
+Both planted faults of signoff/maaload.toml are caught (bias_segments by precharge, reference_ratio by sense_trip), and the missing contact of signoff/read_core.toml by LVS. The three drawn cells have no DRC error in Magic or in the kit's KLayout deck and match their schematics in netgen. At the crossings outside the five corners (`make crossings`, the page Crossings in doc/, run on commit b151f4c, whose cells, benches and extracted netlists this release keeps) no block missed a row.
 
 At tt the timing unit starts 0.29 us after reset release and runs the 64 cycles in 37.4 us (load bench, tt, extracted core). Reset must be held for at least 3 us, which covers the start of the read-level rail at the slowest corner with the resistor's temperature coefficient that ngspice leaves out. The model, the logic bench and the sequencer's flow are not built yet, and their rows stand in signoff/pending with the rest of the open work.
 
@@ -82,11 +83,11 @@ At tt the timing unit starts 0.29 us after reset release and runs the 64 cycles 
 |---|---|---|---|---|
 | one load, tt | 12.9 min | 12,862 accepted, 5,175 rejected; 201 a bit | 102,342; 1,599 a bit | |
 | one load, ss_cold | 14.1 min | 14,311 accepted, 5,584 rejected; 224 a bit | 108,109; 1,689 a bit | 8 min, missed |
-| one readpath sample, tt | 10.3 s (3.7 s phases, 6.6 s read) | | | 15 s, met |
-| one readpath sample, ss_cold | 12.0 s (1.7 s phases, 10.2 s read) | | | 15 s, met |
+| one readpath sample, tt | 17.2 s (2.8 s phases, 14.4 s read) | 690 accepted, 40 rejected in the read | 2,789 in the read | 15 s, missed |
+| one readpath sample, ss_cold | 14.7 s (2.9 s phases, 11.8 s read) | | | 15 s, met |
 | CI, whole | 225 to 238 core-min, 31 to 37 min on 8 cores | | | 200 core-min and 30 min on 8 cores, missed |
 
-The loads are ngspice 45 runs with `rusage` of the decks that `signoff sim` wrote for the extracted core (3,764 circuit equations, 742 MOS devices), two at a time on an 8-core machine; the readpath samples are the decks of the CI run above (tt sample 1, ss_cold sample 34) rerun one at a time on an idle machine. Ten loads, five corners by two words, take two thirds of CI's CPU time; the note Whole-circuit load run time in doc/notes/ tells what was tried.
+The loads are ngspice 45 runs with `rusage` of the decks that `signoff sim` wrote for the extracted core (3,764 circuit equations, 742 MOS devices), two at a time on an 8-core machine; the readpath samples are the decks of a `signoff sim` run of readpath with its mismatch samples (tt sample 1, ss_cold sample 34), rerun one at a time on an idle machine. Since readpath reads through the row drivers' own rails rather than a stand-in rail that set the wordline 119 mV low (R1 of the design review), a sample at tt costs 1.7 times as much (the note Read-path bench at the wrong wordline level). Ten loads, five corners by two words, take two thirds of CI's CPU time; the note Whole-circuit load run time in doc/notes/ tells what was tried.
 
 ## Use
 
