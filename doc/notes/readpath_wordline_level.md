@@ -18,3 +18,6 @@ readpath now reads through the row_drivers block itself (schematic), with every 
 ## Trip of the sense amplifier
 
 The trip sits 7 to 13% above equal currents (sf_cold 1.07, ss_cold 1.09, tt 1.11, ff_hot and fs_hot 1.13; sensetrip, extracted sense_amp, 2% steps, the same at a 0.5 ns step at tt and ff_hot). The decision integrates the difference of the two currents on dec from its precharge at vdda, so dec must fall by the latch's threshold within evaluate, and a programmed cell needs a current above the reference by about C x dV / t_evaluate to read high. The shifted programmed cell then keeps 23% above the trip at ff_hot and the shifted virgin cell more than twice that distance below it. The trip is not centred yet; a smaller reference mirror ratio would move it, and read_margin shows the present margin is enough.
+
+One draw outside the sign-off samples reads wrong. The read deck of tt sample 1 with the timing unit replaced by a voltage source at its vbn (a trial to make the read pass cheaper) read the shifted programmed cell as virgin; with the same source beside the timing unit, which keeps every device's mismatch draw, it read right, so the wrong read came from the other draws that the shorter netlist takes, not from the source. 200 further draws at tt and ff_hot (seed 7) and the 250 of CI all read right. The wrong read falls on the programmed side, where the trip leaves the thinner margin. The trial was dropped: besides moving the draws, it saved 24% of a read pass.
+
