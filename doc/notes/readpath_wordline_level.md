@@ -19,5 +19,6 @@ readpath now reads through the row_drivers block itself (schematic), with every 
 
 The trip sits 7 to 13% above equal currents (sf_cold 1.07, ss_cold 1.09, tt 1.11, ff_hot and fs_hot 1.13; sensetrip, extracted sense_amp, 2% steps, the same at a 0.5 ns step at tt and ff_hot). The decision integrates the difference of the two currents on dec from its precharge at vdda, so dec must fall by the latch's threshold within evaluate, and a programmed cell needs a current above the reference by about C x dV / t_evaluate to read high. The shifted programmed cell then keeps 23% above the trip at ff_hot and the shifted virgin cell more than twice that distance below it. The trip is not centred yet; a smaller reference mirror ratio would move it, and read_margin shows the present margin is enough.
 
-One draw outside the sign-off samples reads wrong. The read deck of tt sample 1 with the timing unit replaced by a voltage source at its vbn (a trial to make the read pass cheaper) read the shifted programmed cell as virgin; with the same source beside the timing unit, which keeps every device's mismatch draw, it read right, so the wrong read came from the other draws that the shorter netlist takes, not from the source. 200 further draws at tt and ff_hot (seed 7) and the 250 of CI all read right. The wrong read falls on the programmed side, where the trip leaves the thinner margin. The trial was dropped: besides moving the draws, it saved 24% of a read pass.
+A trial with the mirror at 0.8 of the reference current (xpm 2.8/7 against the diode's 3.5/7, schematic and layout, DRC and LVS clean) put the trip at 0.95 to 0.99 of equal currents (sensetrip, extracted, five corners), with read_margin at 0 wrong reads in 250 samples, read_nominal met, sense_settle 44.7 ns at ff_hot, and both words loaded with no bit error at ff_hot (load bench). With that base, the planted mirror copied 1.36 times too wide moves the trip only to 1.13 to 1.19, inside the 19% of the trip row, so centring the trip, the trip row's bound and the planted fault have to be settled together. The trial is not in the product.
 
+A trial to make the read pass cheaper replaced the timing unit by a voltage source at its vbn. It saved 24% of a read pass, but the timing unit's outputs were left with only their load capacitors, the operating point failed its gmin and source stepping, and the floating gates started 0.7 V off their stored state, so the run read a shifted programmed cell wrong for a reason that has nothing to do with the circuit. It was dropped.
