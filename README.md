@@ -85,7 +85,7 @@ At tt the timing unit starts 0.29 us after reset release and runs the 64 cycles 
 | one load, ss_cold | 14.1 min | 14,311 accepted, 5,584 rejected; 224 a bit | 108,109; 1,689 a bit | 8 min, missed |
 | one readpath sample, tt | 17.2 s (2.8 s phases, 14.4 s read) | 690 accepted, 40 rejected in the read | 2,789 in the read | 15 s, missed |
 | one readpath sample, ss_cold | 14.7 s (2.9 s phases, 11.8 s read) | | | 15 s, met |
-| CI, whole | 262 core-min (258.8 user, 3.5 system), 37.2 min on 8 cores (nproc 8) | | | 200 core-min and 30 min on 8 cores, missed |
+| CI, whole | 254 and 262 core-min (user and system), 35.2 and 37.2 min on 8 cores (nproc 8, two runs) | | | 200 core-min and 30 min on 8 cores, missed |
 
 The loads are ngspice 45 runs with `rusage` of the decks that `signoff sim` wrote for the extracted core (3,764 circuit equations, 742 MOS devices), two at a time on an 8-core machine; the readpath samples are the decks of a `signoff sim` run of readpath with its mismatch samples (tt sample 1, ss_cold sample 34), rerun one at a time on an idle machine. Since readpath reads through the row drivers' own rails rather than a stand-in rail that set the wordline 119 mV low (R1 of the design review), a sample at tt costs 1.7 times as much (the note Read-path bench at the wrong wordline level). In CI the ten loads, five corners by two words, take about 155 core-minutes and the 255 readpath runs about 96, with every core busy; one at a time on an idle machine they would take about 135 and 70 (estimated from the tt and ss_cold runs above), so a 2-core machine would need about 110 minutes for CI, close to the 120 allowed; the note Whole-circuit load run time in doc/notes/ tells what was tried.
 
