@@ -17,7 +17,7 @@ rsae sae_s sae 1k
 * cell and reference as current sources into the sense inputs. the cell current steps up by one
 * ratio step at the start of each precharge, through a 2 ns edge, and holds through the read
 bcell vdda sin i={iref}*({rstart} + {rstep}*(floor(time/{tper}) - 1 + min((time - {tper}*floor(time/{tper}))/{edge}, 1)))
-iref vdda sref {iref}
+irefcell vdda sref {iref}
 * each input carries a bitline and the mux: the extracted column puts 27 ff of wire on bl, and
 * its sixteen drains and the mux about as much again
 cbl sin 0 80f
@@ -28,17 +28,20 @@ xsense sin sref pre sae 0 dout vdda 0 sense_amp
 
 .control
 save v(vdda) v(pre) v(sae) v(dout)
-tran 2n 21.3u
-let half = v(vdda)[0]/2
-* dout of read k, taken as the next precharge begins; a programmed cell, more current than the
-* reference, reads high. the trip lies between the last read low and the first read high
+* rstart, rstep and tper as the .param lines above; the run ends just after the last read's dout
 let rstart = 0.70
 let rstep = 0.02
 let tper = 590n
+let reads = 36
+let tstop = reads*tper + 60n
+tran 2n $&tstop
+let half = v(vdda)[0]/2
+* dout of read k, taken as the next precharge begins; a programmed cell, more current than the
+* reference, reads high. the trip lies between the last read low and the first read high
 let k = 0
 let first_high = -1
 let highs = 0
-while k < 36
+while k < reads
   let tsample = (k + 1)*tper + 1n
   meas tran dout_k find v(dout) at=$&tsample
   if dout_k > half
@@ -50,7 +53,7 @@ while k < 36
   let k = k + 1
 end
 * the reads must turn once, from all low to all high
-let turns_once = (first_high gt 0) and (highs eq 36 - first_high)
+let turns_once = (first_high gt 0) and (highs eq reads - first_high)
 let trip_ratio = rstart + rstep*(first_high - 0.5)
 let trip_error_pct = 100*abs(trip_ratio - 1)
 if turns_once < 1
