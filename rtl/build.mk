@@ -35,3 +35,23 @@ $(RTL_COSIM): $(RTL_SOURCES) rtl/build.mk
 	@grep -qx 'VL_DATA(8,in,2,0)' $(RTL_WORK)/_obj_dir/inputs.h \
 	    || { echo "rtl: d_cosim input vector differs from benches/sequencer.inc"; exit 1; }
 	mv $(RTL_WORK)/.so $@
+
+# real-number model of the macro with the model bench's top, one binary that reads its corner as plusargs
+MODEL_SOURCES := rtl/maaload_model.sv rtl/sequencer.sv benches/model_tb.sv
+MODEL_BUILD := $(RTL_BUILD)/model
+MODEL_BENCH := $(MODEL_BUILD)/model_tb
+
+.PHONY: model
+rtl: $(MODEL_BENCH)
+model: $(MODEL_BENCH)
+
+# the model waits in phases of real length, which Verilator's ZERODLY lint flags
+$(MODEL_BENCH): $(MODEL_SOURCES) rtl/build.mk
+	rm -rf $(MODEL_BUILD)
+	mkdir -p $(MODEL_BUILD)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u CXXFLAGS -u CFLAGS -u CPPFLAGS -u LDFLAGS \
+	    verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-ZERODLY --top-module model_tb \
+	    --Mdir $(MODEL_BUILD)/obj -o $(abspath $@) $(abspath $(MODEL_SOURCES)) \
+	    > $(MODEL_BUILD)/verilator.log 2>&1 \
+	    || { tail -n 40 $(MODEL_BUILD)/verilator.log; echo "rtl: the model did not build, see $(MODEL_BUILD)/verilator.log"; exit 1; }
+	@test -x $@ || { echo "rtl: Verilator made no model binary"; exit 1; }
