@@ -411,8 +411,8 @@ pin vbn m2 $x_vbn [expr {$y_bus + 1.0}] 6
 pin vdda m1 1.0 $y_vdda 7
 pin vssa m1 1.0 $y_vssa 8
 
-# inner nets probed by the timing bench
-foreach net {f1 f2} {
+# inner nets probed by the timing and model benches
+foreach net {f1 f2 out1 out2} {
     box [grid [lindex $span($net) 0]]um [grid [track_y $net]]um [grid [lindex $span($net) 0]]um [grid [track_y $net]]um
     label $net c m2
 }
