@@ -16,6 +16,7 @@ sizing:
 
 cases:
 	$(PYTHON) sizing/characterise.py
+	$(PYTHON) tests/cases/logic_words.py
 
 crossings: rtl layout
 	$(PYTHON) crossings/run.py
