@@ -71,11 +71,22 @@ Figures come from the `signoff run` of both configurations that CI made of this 
 | sense output 2 ms after done (sense_parked) | at most 0.1 V | 49 uV | sf_cold | extracted | met |
 | desyncs whose undone step holds a clk edge (cosim_sync) | 0 | 0 | every corner | extracted core | met |
 | standby current drift, 3-5 us against 5-5.9 us after done (standby_settled) | at most 10 nA | 0.61 nA | ff_hot | extracted core | met |
-| model load time against the transistors, logic bench, Icarus reset, flow rows | | not measured | | | open, see signoff/pending |
+| model load time against the transistors, logic bench, Icarus reset | | not measured | | | open, see signoff/pending |
 
 Both planted faults of signoff/maaload.toml are caught (bias_segments by precharge, reference_ratio by sense_trip), and the missing contact of signoff/read_core.toml by LVS. The three drawn cells have no DRC error in Magic or in the kit's KLayout deck and match their schematics in netgen. At the crossings outside the five corners (`make crossings`, the page Crossings in doc/, run on commit b151f4c, whose cells, benches and extracted netlists this release keeps) no block missed a row.
 
-At tt the timing unit starts 0.29 us after reset release and runs the 64 cycles in 37.4 us (load bench, tt, extracted core). Reset must be held for at least 3 us, which covers the start of the read-level rail at the slowest corner with the resistor's temperature coefficient that ngspice leaves out. The model, the logic bench and the sequencer's flow are not built yet, and their rows stand in signoff/pending with the rest of the open work.
+At tt the timing unit starts 0.29 us after reset release and runs the 64 cycles in 37.4 us (load bench, tt, extracted core). Reset must be held for at least 3 us, which covers the start of the read-level rail at the slowest corner with the resistor's temperature coefficient that ngspice leaves out. The model and the logic bench are not built yet, and their rows stand in signoff/pending with the rest of the open work.
+
+The sequencer goes through the stock OpenROAD flow on sky130hd (the flow bench), with the slow library at 1.44 V and -40 C, the fast one at 1.95 V and -40 C, and a 5% derate. Its die is 98.4 um square and holds 550 cells, 108 of them taps, at 50% utilisation. The flow rows were met in a `signoff sim` run of the flow bench, not yet in a CI run.
+
+| row | limit | figure |
+|---|---|---|
+| setup slack, slow library (flow_setup_slow) | at least 0 | 2.16 ns |
+| hold slack, slow library (flow_hold_slow) | at least 0 | 1.41 ns |
+| setup slack, fast library (flow_setup_fast) | at least 0 | 4.54 ns |
+| hold slack, fast library (flow_hold_fast) | at least 0 | 0.285 ns |
+| detailed-route violations (flow_route) | 0 | 0 |
+| antenna violations after routing (flow_antenna) | 0 | 0 |
 
 ### Run time
 
@@ -85,6 +96,7 @@ At tt the timing unit starts 0.29 us after reset release and runs the 64 cycles 
 | one load, ss_cold | 14.1 min | 14,311 accepted, 5,584 rejected; 224 a bit | 108,109; 1,689 a bit | 8 min, missed |
 | one readpath sample, tt | 17.2 s (2.8 s phases, 14.4 s read) | 690 accepted, 40 rejected in the read | 2,789 in the read | 15 s, missed |
 | one readpath sample, ss_cold | 14.7 s (2.9 s phases, 11.8 s read) | | | 15 s, met |
+| the sequencer's flow (benches/flow.py under /usr/bin/time) | 4.6 min (4.3 user, 0.3 system), 4.7 min wall on one thread | | | |
 | CI, whole | 254 and 262 core-min (user and system), 35.2 and 37.2 min on 8 cores (nproc 8, two runs) | | | 200 core-min and 30 min on 8 cores, missed |
 
 The loads are ngspice 45 runs with `rusage` of the decks that `signoff sim` wrote for the extracted core (3,764 circuit equations, 742 MOS devices), two at a time on an 8-core machine; the readpath samples are the decks of a `signoff sim` run of readpath with its mismatch samples (tt sample 1, ss_cold sample 34), rerun one at a time on an idle machine. Since readpath reads through the row drivers' own rails rather than a stand-in rail that set the wordline 119 mV low (R1 of the design review), a sample at tt costs 1.7 times as much (the note Read-path bench at the wrong wordline level). In CI the ten loads, five corners by two words, take about 155 core-minutes and the 255 readpath runs about 96, with every core busy; one at a time on an idle machine they would take about 135 and 70 (estimated from the tt and ss_cold runs above), so a 2-core machine would need about 110 minutes for CI, close to the 120 allowed; the note Whole-circuit load run time in doc/notes/ tells what was tried.
@@ -111,7 +123,8 @@ signoff, the sign-off command installed on this machine, is a tool the project n
 | cells/ | one SPICE subcircuit per block |
 | layout/ | one Magic script per drawn cell, and the make rules that run them |
 | rtl/ | the sequencer, its d_cosim wrapper and its build |
-| benches/ | ngspice testbenches, each printing `name = value`, the two-pass read-path bench and the load bench's desync count |
+| flow/ | the sequencer's OpenROAD design configuration, its SDC and the hook that reports slack at each corner |
+| benches/ | ngspice testbenches, each printing `name = value`, the two-pass read-path bench, the load bench's desync count and the flow bench |
 | sizing/ | gm/ID and delay tables from ngspice sweeps (`make sizing`), and the stored-state characterisation (`make cases`) |
 | crossings/ | the configuration and runner of the crossing runs |
 | tests/ | the project's own tests, the planted faults in tests/faults/, and in tests/cases/ the generated stored state and word patterns |
