@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""The real-number model against the transistors at one corner.
+"""The real-number model against the transistors at one corner, with parameters from block runs.
 
-Block runs of the timing unit, the cells and the sense amplifier give the model's parameters, the
-model loads the checkerboard word with them, and a whole-circuit load of the same word on
-transistors gives the figure that it is held to. Nothing is shared with the other benches.
+The block runs and the whole-circuit load are this bench's own, so nothing is taken from the other benches.
 """
 import math
 import os
@@ -26,7 +24,7 @@ MACRO = ROOT / "cells/maaload.spice"
 SEQUENCER = ROOT / "benches/sequencer.inc"
 STORED_STATE = ROOT / "tests/cases/stored_state.inc"
 MODEL = ROOT / "build/rtl/model/model_tb"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BUFFER = "sky130_fd_sc_hd__buf_2"
 BLOCKS = ["otp_column", "row_drivers", "column_mux", "sense_amp", "timing_unit"]
 
@@ -42,6 +40,8 @@ STATES = ["prog", "virgin", "ref", "prog_shift", "virgin_shift"]
 CHECKERBOARD = sum(1 << bit for bit in range(64) if (bit // 4 + bit % 4) % 2 == 0)
 RESET_US = 3.0
 BOLTZMANN_OVER_Q = 8.617333e-5
+ERROR = re.compile(r"^.*(?:\b(?:error|fatal)\b|failed!|timestep too small|no such command).*$",
+                   re.IGNORECASE | re.MULTILINE)
 # bias resistor of the timing unit: ten segments of 66 um at 0.35 um
 RESISTOR_SQUARES = 10 * 66 / 0.35
 
@@ -76,7 +76,8 @@ def current_law(source_gate, current_ua, temperature_c):
     """specific_ua, threshold_v and slope of the EKV interpolation through the read currents.
 
     A grid over threshold and slope with the specific current solved in log space for each, then the
-    best point; the fit is judged on the worst log error.
+    best point; the fit is judged on the worst log error. The slope stops at 1, its physical floor,
+    where the cold corners put it.
     """
     source_gate = numpy.asarray(source_gate, dtype=float)
     current_ua = numpy.asarray(current_ua, dtype=float)
@@ -102,6 +103,14 @@ def resistor_scale(resistor_ohm, temperature_c):
     return 1 + tc1 * (temperature_c - 25) + tc2 * (temperature_c - 25) ** 2
 
 
+def checked(log, name):
+    """An ngspice log with no error line, or a failure naming the run."""
+    found = ERROR.search(log)
+    if found:
+        raise RuntimeError(f"{name}: {found.group(0).strip()}")
+    return log
+
+
 def load_time_error_pct(model_us, transistors_us):
     """Distance of the model's load time from the transistors', in percent of the latter."""
     if not transistors_us > 0 or not model_us > 0:
@@ -115,9 +124,12 @@ def without_includes(text):
 
 def kit_buffer():
     """The kit's buffer subcircuit, copied from the kit's netlist at run time."""
-    found = re.search(rf"^\.subckt {BUFFER}\b.*?^\.ends\b.*?$", KIT_CELLS.read_text(), re.MULTILINE | re.DOTALL)
+    if not os.environ.get("PDK_ROOT"):
+        raise ValueError("PDK_ROOT is not set")
+    path = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    found = re.search(rf"^\.subckt {BUFFER}\b.*?^\.ends\b.*?$", path.read_text(), re.MULTILINE | re.DOTALL)
     if not found:
-        raise ValueError(f"{BUFFER} is not in {KIT_CELLS}")
+        raise ValueError(f"{BUFFER} is not in {path}")
     return found.group(0) + "\n"
 
 
@@ -186,7 +198,7 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdda = float(os.environ["SIGNOFF_VDD"])
-        vccd = float(os.environ.get("SIGNOFF_VCCD", vdda))
+        vccd = float(os.environ["SIGNOFF_VCCD"])
         temperature_c = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as missing:
         print(f"model: {missing} is not set; signoff runs this bench", file=sys.stderr)
@@ -195,10 +207,13 @@ def main():
         offsets = stored_offsets(STORED_STATE.read_text())
 
         # block runs
-        timing = figures(simulate(deck(TIMING.read_text(), header, netlist, folder), folder, "timing"), TIMING_NAMES)
-        cell_figures = figures(simulate(deck(CELLS.read_text(), header, netlist, folder), folder, "cells"), CELL_NAMES)
-        trip_ratio = figures(simulate(deck(SENSE.read_text(), header, netlist, folder), folder, "sense"),
-                             ["trip_ratio"])["trip_ratio"]
+        def block(template, name, names):
+            text = deck(template.read_text(), header, netlist, folder)
+            return figures(checked(simulate(text, folder, name), name), names)
+
+        timing = block(TIMING, "timing", TIMING_NAMES)
+        cell_figures = block(CELLS, "cells", CELL_NAMES)
+        trip_ratio = block(SENSE, "sense", ["trip_ratio"])["trip_ratio"]
 
         # current and gate laws of the cells
         gates = {state: cell_figures[f"gate_{state}"] for state in STATES}
@@ -217,7 +232,8 @@ def main():
         derated = figures(run_model(arguments + [f"+resistor_scale={scale:.9g}"], folder), MODEL_NAMES)
         # the sweep of the datasheet runs the model alone
         if os.environ.get("MODEL_BLOCKS_ONLY") != "1":
-            transistors = figures(simulate(load_deck(header, netlist, folder), folder, "load"), LOAD_NAMES)
+            log = checked(simulate(load_deck(header, netlist, folder), folder, "load"), "load")
+            transistors = figures(log, LOAD_NAMES)
             error = load_time_error_pct(model["load_time_us"], transistors["load_time_us"])
     except (ValueError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -159,3 +159,11 @@ def test_garbled_ngspice_output_fails():
     with pytest.raises(ValueError):
         figures("bias_ua = 2.6e-01\n", ["bias_ua", "bias_vgs_v"])
 
+
+
+def test_ngspice_error_line_fails_the_run():
+    clean = "Note: Starting true gmin stepping\nbit_errors = 0\nload_time_us = 37.4\n"
+    assert model.checked(clean, "load") == clean
+    for line in ["Error: unknown subckt: xmacro.xbrow0", "meas tran tdone failed!", "doAnalyses: TRAN:  Timestep too small"]:
+        with pytest.raises(RuntimeError):
+            model.checked(clean + line + "\n", "load")
