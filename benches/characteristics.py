@@ -75,7 +75,10 @@ FIGURES = [
     Figure("wlr step on a row change", "mV", "wordline", CORE, row="wordline_step"),
     Figure("wlr settling after a row change", "ns", "wordline", CORE, row="wordline_settle"),
     Figure("start of the read-level rail after the bias starts", "us", "wordline", CORE, row="rail_start"),
-    Figure("model load time against the transistors", "%", "model", MODEL, row="model_load_time"),
+    Figure("load time, real-number model", "us", "model", MODEL, log="model_load_time_us"),
+    Figure("load time, transistors of the model bench", "us", "model", CORE, log="transistor_load_time_us"),
+    Figure("model load time against the transistors", "%", "model", "model against extracted core",
+           row="model_load_time"),
 ]
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from desync import count as desync_count  # noqa: E402
 from readpath import figures, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -234,6 +235,10 @@ def main():
         if os.environ.get("MODEL_BLOCKS_ONLY") != "1":
             log = checked(simulate(load_deck(header, netlist, folder), folder, "load"), "load")
             transistors = figures(log, LOAD_NAMES)
+            # a desync whose undone step holds a clk edge makes the whole-circuit load suspect
+            desyncs, desyncs_at_clk = desync_count(log)
+            if desyncs_at_clk:
+                raise RuntimeError(f"the whole-circuit load has {desyncs_at_clk} desyncs at a clk edge")
             error = load_time_error_pct(model["load_time_us"], transistors["load_time_us"])
     except (ValueError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -257,6 +262,7 @@ def main():
     print(f"transistor_start_us = {transistors['start_us']:.6g}")
     print(f"transistor_load_time_us = {transistors['load_time_us']:.6g}")
     print(f"transistor_bit_errors = {transistors['bit_errors']:.0f}")
+    print(f"transistor_desyncs = {desyncs}")
     print(f"load_time_error_pct = {error:.4g}")
     return 0
 
