@@ -25,7 +25,7 @@ The clock comes from a timing unit of its own: an SR latch closed through two cu
    * - sequencer
      - 6-bit bit counter, row and column decoder, 64-bit output register held at zero until done
 
-Figures on this page come from the CI sign-off run of commit 1628add, called run 1628add below, unless another run is named. In that run the sense amplifier, the timing unit and the OTP column are simulated from their drawn layouts with extracted capacitance, and the row drivers, the column mux and the kit's buffer cells from their schematics. A figure marked "extracted core" comes from a whole-circuit or array bench with that mix, and one marked "extracted" from a bench of drawn cells alone. The stored state of the cells is a bench model (see Known limits).
+Figures on this page come from the CI sign-off run of commit 7adb7aa, called run 7adb7aa below, unless another run is named. In that run the sense amplifier, the timing unit and the OTP column are simulated from their drawn layouts with extracted capacitance, and the row drivers, the column mux and the kit's buffer cells from their schematics. A figure marked "extracted core" comes from a whole-circuit or array bench with that mix, and one marked "extracted" from a bench of drawn cells alone. The stored state of the cells is a bench model (see Known limits).
 
 Pins
 ----
@@ -101,7 +101,7 @@ During precharge (pre high) the sense amplifier's decision node is precharged, a
 
 The 64th rising edge of clk stores bit 63 and raises done. done parks the timing unit in precharge with every node at a rail, opens its bias resistor, drops rd_en (wordlines high, selectline parked), parks the sense output and both rails at vssa, and releases word[63:0] to the trims. A later reset clears the word to zero and starts a new load.
 
-The diagram shows a load at tt with the phase lengths of the timing bench and the start and load time of the load bench (run 1628add, tt). The timing unit has one period per bit, 0.595 us at tt, of which pre is high for 237 ns. Evaluate is the rest of the period, 359 ns, in which sae is high between two non-overlap gaps of 28 ns after pre falls and 45 ns before pre rises (edges of the timing bench in cycles 2 and 3, run 1628add, tt, extracted).
+The diagram shows a load at tt with the phase lengths of the timing bench and the start and load time of the load bench (run 7adb7aa, tt). The timing unit has one period per bit, 0.595 us at tt, of which pre is high for 237 ns. Evaluate is the rest of the period, 359 ns, in which sae is high between two non-overlap gaps of 28 ns after pre falls and 45 ns before pre rises (edges of the timing bench in cycles 2 and 3, run 7adb7aa, tt, extracted).
 
 .. code-block:: text
 
@@ -128,26 +128,26 @@ The diagram shows a load at tt with the phase lengths of the timing bench and th
      - requirement (see Reset)
    * - start, reset release to the first rise of sae
      - 0.308 us
-     - load bench, run 1628add, tt, checkerboard word, extracted core
+     - load bench, run 7adb7aa, tt, checkerboard word, extracted core
    * - precharge, pre high
      - 237 ns
-     - timing bench, run 1628add, tt, extracted
+     - timing bench, run 7adb7aa, tt, extracted
    * - evaluate, pre low
      - 359 ns
-     - timing bench, run 1628add, tt, extracted
+     - timing bench, run 7adb7aa, tt, extracted
    * - bit period
      - 0.595 us
-     - timing bench, run 1628add, tt, extracted
+     - timing bench, run 7adb7aa, tt, extracted
    * - reset release to done
      - 37.4 us
-     - load bench, run 1628add, tt, extracted core
+     - load bench, run 7adb7aa, tt, extracted core
 
-In the whole circuit the 64 rising edges of clk at tt are 0.560 to 0.596 us apart (load bench, run 1628add, tt, checkerboard word, extracted core), a little shorter on average than the period of the timing unit alone. The period and both phases scale with the bias resistor, and the bit period runs from 0.468 us at ff_hot to 0.911 us at ss_cold (timing bench, run 1628add, extracted).
+In the whole circuit the 64 rising edges of clk at tt are 0.560 to 0.596 us apart (load bench, run 7adb7aa, tt, checkerboard word, extracted core), a little shorter on average than the period of the timing unit alone. The period and both phases scale with the bias resistor, and the bit period runs from 0.468 us at ff_hot to 0.911 us at ss_cold (timing bench, run 7adb7aa, extracted).
 
 Reset
 -----
 
-Reset must be held high for at least 3 us, with vdda and vccd within their range. During reset the bias of the timing unit starts, the bias detector of the row drivers releases the two rails from vssa, where done left them, and both rails rise to their read level. The minimum width is set by the start of the read-level rail wlr, which the row rail_start measures from the moment vbn leaves 0 V until wlr stays within 5 mV of its read level. Its largest figure is 2.33 us at ss_cold (wordline bench, run 1628add, ss_cold, extracted core), and when rd_en rises the coarse rail wlc is within 0.24 mV of wlr at every corner (wordline bench, run 1628add, wlc_enable_mv, extracted core). ngspice leaves out the temperature coefficient of res_xhigh_po, and at the high resistor corner the kit's law gives R(-40 C)/R(25 C) = 1.18 (timing bench, run 1628add, ss_cold, r_ratio). The bias current, and with it the start of the rail, is slower by that factor, which gives 2.75 us, inside the 3 us.
+Reset must be held high for at least 3 us, with vdda and vccd within their range. During reset the bias of the timing unit starts, the bias detector of the row drivers releases the two rails from vssa, where done left them, and both rails rise to their read level. The minimum width is set by the start of the read-level rail wlr, which the row rail_start measures from the moment vbn leaves 0 V until wlr stays within 5 mV of its read level. Its largest figure is 2.33 us at ss_cold (wordline bench, run 7adb7aa, ss_cold, extracted core), and when rd_en rises the coarse rail wlc is within 0.24 mV of wlr at every corner (wordline bench, run 7adb7aa, wlc_enable_mv, extracted core). ngspice leaves out the temperature coefficient of res_xhigh_po, and at the high resistor corner the kit's law gives R(-40 C)/R(25 C) = 1.18 (timing bench, run 7adb7aa, ss_cold, r_ratio). The bias current, and with it the start of the rail, is slower by that factor, which gives 2.75 us, inside the 3 us.
 
 Every whole-circuit row is judged on a load that starts from the state that done leaves (bias off, both rails at vssa) and releases reset after exactly 3 us, with a 5 ns edge through 1 kOhm. A shorter reset has not been simulated.
 
@@ -196,7 +196,7 @@ The specification's rows hold over 1.5 to 1.98 V and -40 to 105 C, with the sens
      - low
      - leakiest cells, slow sense mirrors
 
-Each block's shortest bench was also run outside CI at the crossings of these ranges (slow and cold, fast and hot at low supply, passives against transistors) on commit b151f4c, whose cells, benches and extracted netlists run 1628add keeps. No block missed a row there (page Crossings).
+Each block's shortest bench was also run outside CI at the crossings of these ranges (slow and cold, fast and hot at low supply, passives against transistors) on commit b151f4c, whose cells run 7adb7aa keeps (its timing unit's layout labels two more inner nets). No block missed a row there (page Crossings).
 
 Electrical characteristics
 --------------------------
@@ -205,25 +205,25 @@ Electrical characteristics
 
 The limits are the specification's, with the project's own rows from the design review (page Design review). A limit that names corners holds at those corners only. Note that the programmed cell current reaches 3.01 uA at fs_hot, above the 1 to 3 uA that holds at tt, and that the supply current reaches 14.8 uA at fs_hot, close to the 15 uA that holds at tt.
 
-Run 1628add met every row that it measured, and both planted circuit faults were caught. A bias resistor of half its segments made the precharge phase 87.6 ns at ff_hot against at least 125 ns, and a reference mirror copied 1.36 times too wide moved the sense trip to 33 to 37% against at most 19%. Its verdict is open, because the rows of the model, the logic bench and the flow are not yet measured. In the drawn-cell configuration of the same run the three cells have no DRC violation and match their schematics (see Layout).
+Run 7adb7aa met every row, and its verdict is SIGNOFF PASS for both the macro and the drawn read core. Every planted fault was caught. A bias resistor of half its segments made the precharge phase 87.6 ns at ff_hot against at least 125 ns, a reference mirror copied 1.36 times too wide moved the sense trip to 33 to 37% against at most 19%, the sequencer's terminal count one short gave 13 failures of the logic bench, and a missing contact in the sense amplifier failed LVS. In the drawn-cell configuration of the same run the three cells have no DRC violation and match their schematics (see Layout).
 
 Read margin
 -----------
 
-The reference cell is the cell of the same row in a fifth column, the same drawn column as the data columns. Its floating-gate offset from vdda is the mean of the programmed and virgin offsets (-0.675 V between -0.902 V and -0.448 V, set at tt on the schematic column), so it reads midway between them. The offsets stay fixed at every corner. Because the reference cell shares the wordline, the selectline, the read-level rail and the temperature of the cell it is compared with, a change of supply, threshold or temperature moves both currents together. At tt the programmed cell reads 1.97 uA, the reference cell 0.694 uA and the virgin cell 0.179 uA, a ratio of 11.0 between programmed and virgin (cellstate, run 1628add, tt, extracted core). The reference current stays at 0.626 uA or more at every corner against at least 0.2 uA, so the decision fits in the evaluate phase.
+The reference cell is the cell of the same row in a fifth column, the same drawn column as the data columns. Its floating-gate offset from vdda is the mean of the programmed and virgin offsets (-0.675 V between -0.902 V and -0.448 V, set at tt on the schematic column), so it reads midway between them. The offsets stay fixed at every corner. Because the reference cell shares the wordline, the selectline, the read-level rail and the temperature of the cell it is compared with, a change of supply, threshold or temperature moves both currents together. At tt the programmed cell reads 1.97 uA, the reference cell 0.694 uA and the virgin cell 0.179 uA, a ratio of 11.0 between programmed and virgin (cellstate, run 7adb7aa, tt, extracted core). The reference current stays at 0.626 uA or more at every corner against at least 0.2 uA, so the decision fits in the evaluate phase.
 
-The margin is judged on shifted cells: programmed cells at half and virgin cells at twice their typical read current, with the floating-gate offsets found at tt and kept at every corner. At tt the shifted cells read 0.974 uA and 0.373 uA against the reference's 0.694 uA (cellstate, run 1628add, tt, extracted core). Referred to the floating gate, the nearer shifted cell sits 44.5 mV from the reference at tt and 34.8 mV at sf_cold, against at least 16 mV (row gate_margin, extracted core).
+The margin is judged on shifted cells: programmed cells at half and virgin cells at twice their typical read current, with the floating-gate offsets found at tt and kept at every corner. At tt the shifted cells read 0.974 uA and 0.373 uA against the reference's 0.694 uA (cellstate, run 7adb7aa, tt, extracted core). Referred to the floating gate, the nearer shifted cell sits 44.5 mV from the reference at tt and 34.8 mV at sf_cold, against at least 16 mV (row gate_margin, extracted core).
 
-The sense amplifier mirrors the cell current against the reference current onto a decision node precharged to vdda, so a programmed cell must exceed the reference by a small current to pull the node through the inverter's threshold within evaluate. Its trip sits 7% (sf_cold) to 13% (ff_hot and fs_hot) above equal currents (sensetrip, run 1628add, extracted). The row sense_trip allows at most 19%, half the distance to the nearer shifted cell (38% above the reference), and leaves the other half for mismatch.
+The sense amplifier mirrors the cell current against the reference current onto a decision node precharged to vdda, so a programmed cell must exceed the reference by a small current to pull the node through the inverter's threshold within evaluate. Its trip sits 7% (sf_cold) to 13% (ff_hot and fs_hot) above equal currents (sensetrip, run 7adb7aa, extracted). The row sense_trip allows at most 19%, half the distance to the nearer shifted cell (38% above the reference), and leaves the other half for mismatch.
 
-Mismatch is judged by the readpath bench, which reads one data column against the reference column through the row drivers, the column mux and the sense amplifier, with the worst neighbour pattern and with the phases of its own timing unit at the same corner and sample, shortened by the resistor's temperature law where that shortens them. It reads a shifted virgin cell as the first bit after rd_en, the same cell again after three periods of a programmed neighbour, and then a shifted programmed cell after a virgin neighbour. With 50 fixed-seed mismatch samples at each of the five corners it made no wrong read in 250 samples (row read_margin, run 1628add, extracted core). The device areas that set the mismatch are 8 um2 for the floating-gate device, 32 um2 for each NMOS sense diode and mirror and 24.5 um2 for each PMOS reference mirror device. The NMOS sense devices run at 1.7 to 1.8 times the floating-gate device's gm/ID, to hold the sense input at 0.60 to 0.71 V, and are sized so that each one's mismatch, referred to the floating gate, is about 1.1 mV.
+Mismatch is judged by the readpath bench, which reads one data column against the reference column through the row drivers, the column mux and the sense amplifier, with the worst neighbour pattern and with the phases of its own timing unit at the same corner and sample, shortened by the resistor's temperature law where that shortens them. It reads a shifted virgin cell as the first bit after rd_en, the same cell again after three periods of a programmed neighbour, and then a shifted programmed cell after a virgin neighbour. With 50 fixed-seed mismatch samples at each of the five corners it made no wrong read in 250 samples (row read_margin, run 7adb7aa, extracted core). The device areas that set the mismatch are 8 um2 for the floating-gate device, 32 um2 for each NMOS sense diode and mirror and 24.5 um2 for each PMOS reference mirror device. The NMOS sense devices run at 1.7 to 1.8 times the floating-gate device's gm/ID, to hold the sense input at 0.60 to 0.71 V, and are sized so that each one's mismatch, referred to the floating gate, is about 1.1 mV.
 
 Supply and standby currents
 ---------------------------
 
-The supply current during the load is the average of the vdda current from reset release to done. It is 9.75 uA at tt against at most 15 uA there, and ranges from 6.92 uA at ss_cold to 14.8 uA at fs_hot (load bench, run 1628add, extracted core). The timing unit alone, on its own bench, draws 1.92 uA at tt from a bias current of 0.265 uA (timing bench, run 1628add, tt, extracted). The current of vccd is not measured, and the sequencer, which runs as Verilator code in the whole-circuit benches, draws none in simulation.
+The supply current during the load is the average of the vdda current from reset release to done. It is 9.75 uA at tt against at most 15 uA there, and ranges from 6.92 uA at ss_cold to 14.8 uA at fs_hot (load bench, run 7adb7aa, extracted core). The timing unit alone, on its own bench, draws 1.92 uA at tt from a bias current of 0.265 uA (timing bench, run 7adb7aa, tt, extracted). The current of vccd is not measured, and the sequencer, which runs as Verilator code in the whole-circuit benches, draws none in simulation.
 
-The standby current is the average of the vdda current from 3 to 5 us after done. It is 2.29 nA at tt against at most 200 nA, 14.0 nA at ff_hot against the stretch limit of 1 uA, and 18.1 nA at fs_hot (load bench, run 1628add, extracted core). From 5 to 5.9 us after done it has moved by at most 0.61 nA (row standby_settled, ff_hot), so every node has settled when it is taken. After done the bias resistor is open and vbn is at vssa, the selectline, both wordline rails and the sense inputs are parked at vssa, and the sense output node is held at vssa. Two milliseconds after done the sense output is at most 49 uV (senseidle, run 1628add, sf_cold, extracted). Off pfets that leaked most at ff_hot are drawn at l=0.25.
+The standby current is the average of the vdda current from 3 to 5 us after done. It is 2.29 nA at tt against at most 200 nA, 14.0 nA at ff_hot against the stretch limit of 1 uA, and 18.1 nA at fs_hot (load bench, run 7adb7aa, extracted core). From 5 to 5.9 us after done it has moved by at most 0.61 nA (row standby_settled, ff_hot), so every node has settled when it is taken. After done the bias resistor is open and vbn is at vssa, the selectline, both wordline rails and the sense inputs are parked at vssa, and the sense output node is held at vssa. Two milliseconds after done the sense output is at most 49 uV (senseidle, run 7adb7aa, sf_cold, extracted). Off pfets that leaked most at ff_hot are drawn at l=0.25.
 
 Real-number model
 -----------------
@@ -232,12 +232,16 @@ The real-number model (maaload_model) is SystemVerilog around the sequencer's ow
 
 Each phase is a fixed logic delay plus the ramp of one delay stage, C (vdda - V_switch) / (r I_bias), where r is the stage's mirror ratio and I_bias = (vdda - V_GS) / (R s) is the bias current through the resistor R. The factor s is the resistor's R(T)/R(25 C), 1 unless a bench applies the kit's temperature law. The start and the precharge use the second stage and the evaluate the first, and the two non-overlap gaps are one fixed length. The model holds the timing unit in precharge under reset and after done, and also while the bias has no headroom or vccd is below 1.28 V, the lowest supply of the kit's sky130_fd_sc_hd timing libraries. A cell's read current is an EKV interpolation in the floating gate's source-gate voltage during the read, V_SG = k (vdda - wlr) - g x, where x is the cell's floating-gate offset. A bit reads 1 where the selected cell's current exceeds the trip ratio times the current of its row's reference cell.
 
-Every corner-dependent parameter of the model is a plusarg, and a missing one stops the simulation. The model bench runs, at each corner and through the same netlists as the transistor benches, a timing-unit deck for R, V_GS, the stage capacitances, switching levels and logic delays, the cell bench for k, g and the read-level drop and for the EKV law fitted through the five read currents, and the sense trip bench for the trip ratio. It then loads the checkerboard word on the model, and on the transistors at the same corner for the row model_load_time, which allows the model's load time to differ from the transistors' by at most 10% at every corner. That row is not yet measured, because run 1628add had no model bench, and its figure will be printed in the sign-off table. The parameters at tt, from the model bench's block runs on the extracted read core, are kept for the logic bench with their generator (make model-args).
+Every corner-dependent parameter of the model is a plusarg, and a missing one stops the simulation. The model bench runs, at each corner and through the same netlists as the transistor benches, a timing-unit deck for R, V_GS, the stage capacitances, switching levels and logic delays, the cell bench for k, g and the read-level drop and for the EKV law fitted through the five read currents, and the sense trip bench for the trip ratio. It then loads the checkerboard word on the model, and on the transistors at the same corner for the row model_load_time, which allows the model's load time to differ from the transistors' by at most 10% at every corner. In run 7adb7aa the model's load time was within 3.5% of the transistors' at every corner, the largest difference being at ff_hot (30.0 us against 29.0 us), and within 0.03% at ss_cold (58.33 us against 58.34 us). At tt it was 38.15 us against 37.43 us, with a start of 0.307 us against 0.308 us (model bench, extracted core for the block runs and the transistors). The model is slower where it differs most. Its phases come from the first cycle of the timing unit alone, and the cycles of the whole circuit run shorter on average: at tt the rising edges of clk in the load bench are 0.560 to 0.596 us apart, against 0.595 us for the timing unit alone (run 7adb7aa). Which of the unit's loads in the macro or the settling after its first cycle makes the difference has not been separated. The model read the checkerboard word with no bit error at every corner.
+
+The planted bias fault, half the resistor's segments, moves the model as well as the circuit, because the model's bias current comes from the block run of the faulty timing unit. On a copy of commit 0879ec3 with that patch applied, the model bench's block runs gave a model load time of 21.3 us at tt, 33.1 us at ss_cold and 16.5 us at ff_hot, against 38.1, 58.3 and 30.0 us without it (model bench without its whole-circuit load, run outside CI, extracted core for the block runs).
+
+The parameters at tt, from the model bench's block runs on the extracted read core, are kept for the logic bench with their generator (make model-args).
 
 Load time over supply and temperature
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The figure shows the model's load time at tt over vdda from 1.5 to 1.98 V and from -40 to 105 C, with the model's parameters taken from block runs at each point (make model-sweep). Solid lines apply the temperature law of res_xhigh_po that ngspice leaves out, dotted lines take the resistor as simulated, and the horizontal line is the 80 us limit. The points are listed in model_sweep.csv beside this page.
+The figure shows the model's load time at tt over vdda from 1.5 to 1.98 V and from -40 to 105 C, with the model's parameters taken from block runs at each point (make model-sweep). Solid lines apply the temperature law of res_xhigh_po that ngspice leaves out, dotted lines take the resistor as simulated, and the horizontal line is the 80 us limit. The points are listed in model_sweep.csv beside this page (run on commit 4dd470f, whose model and benches run 7adb7aa keeps). The longest load with the resistor's temperature law is 55.1 us at 1.5 V and -40 C, and without it 47.8 us at the same point.
 
 .. figure:: model_sweep.png
 
@@ -268,9 +272,11 @@ The sequencer is the only logic. It acts on the rising edge of clk and on reset.
      - 0
      - set on the rising edge of clk that stores bit 63, and held until reset
 
-rd_en is decoded from reset and the done register alone (not reset and not done), so it cannot glitch. row is the one-hot code of count[5:2] while rd_en is high and zero otherwise, col is the one-hot code of count[1:0], and word is bits once done is high and zero before. In the whole-circuit benches the sequencer runs inside ngspice through d_cosim and Verilator, and its outputs reach the array through sky130_fd_sc_hd__buf_2 cells at transistor level on vccd. Every co-simulation desync after reset release is counted from the load run's log. Run 1628add printed one at ss_cold and two or three at sf_cold, and none whose undone step holds a rising edge of clk, the only time at which the sequencer's registers change (row cosim_sync).
+rd_en is decoded from reset and the done register alone (not reset and not done), so it cannot glitch. row is the one-hot code of count[5:2] while rd_en is high and zero otherwise, col is the one-hot code of count[1:0], and word is bits once done is high and zero before. In the whole-circuit benches the sequencer runs inside ngspice through d_cosim and Verilator, and its outputs reach the array through sky130_fd_sc_hd__buf_2 cells at transistor level on vccd. Every co-simulation desync after reset release is counted from the load run's log. Run 7adb7aa printed one at ss_cold and two or three at sf_cold, and none whose undone step holds a rising edge of clk, the only time at which the sequencer's registers change (row cosim_sync).
 
-The sequencer is also to be checked by a self-checking bench around the real-number model, which must also see word[63:0] stay at zero until done, and by a reset test in Icarus that fails on any unknown output. It is to go through the stock OpenROAD flow on sky130hd by one short script, with the slow and fast libraries and a 5% derate. None of these has been run in a sign-off run, and their figures will be printed in the sign-off table in the rows below. A planted fault, the terminal count one short, is to be caught by the logic bench.
+The sequencer is checked by a self-checking testbench around the real-number model, in Verilator, with the model's parameters at tt (make model-args). It runs nine loads, each after a 3 us reset: the checkerboard word and its inverse, all cells programmed, all virgin, three fixed-seed pseudo-random words, a checkerboard load that reset cuts during the evaluate of bit 21, and a whole load after the cut. For each load it checks the word at done against the stored pattern, that word[63:0] is zero at every change before done and under reset, that done rises once after exactly 64 rising edges of clk, and that nothing changes after done. A reset test in Icarus starts the sequencer alone and inside the model with unknown inputs, asserts reset and counts every output bit that is unknown.
+
+The sequencer goes through the stock OpenROAD flow on sky130hd by one short script (flow bench), repaired and timed with the slow library at 1.44 V and -40 C, the kit's nearest below the 1.5 V floor, and the fast library at 1.95 V and -40 C, with a 5% derate. The SDC clock is 100 ns, shorter than the shortest precharge of 125 ns that the row precharge holds at every corner (104 ns with the resistor's temperature law at 105 C). dout is constrained as stable from 5 ns before each rising edge of clk for a whole precharge, reset as released a whole phase before the first edge, and the outputs must settle within the first 10 ns of the precharge that follows an edge. The die is 98.4 um square and holds 550 cells, 108 of them taps, at 50% utilisation.
 
 .. list-table::
    :header-rows: 1
@@ -278,36 +284,44 @@ The sequencer is also to be checked by a self-checking bench around the real-num
    * - row
      - figure
      - limit
-     - status
+     - run 7adb7aa
    * - logic_bench
-     - failures of the self-checking bench around the model
+     - failures of the self-checking bench around the model, 51 checks
      - 0
-     - not yet measured
+     - 0
    * - logic_reset
-     - unknown outputs after reset, Icarus
+     - unknown outputs after reset, Icarus, 172 output bits
      - 0
-     - not yet measured
-   * - flow_setup_slow, flow_hold_slow
-     - setup and hold slack, slow library, 5% derate
+     - 0
+   * - flow_setup_slow
+     - setup slack, slow library, 5% derate
      - at least 0 ns
-     - not yet measured
-   * - flow_setup_fast, flow_hold_fast
-     - setup and hold slack, fast library, 5% derate
+     - 2.16 ns
+   * - flow_hold_slow
+     - hold slack, slow library, 5% derate
      - at least 0 ns
-     - not yet measured
+     - 1.41 ns
+   * - flow_setup_fast
+     - setup slack, fast library, 5% derate
+     - at least 0 ns
+     - 4.54 ns
+   * - flow_hold_fast
+     - hold slack, fast library, 5% derate
+     - at least 0 ns
+     - 0.285 ns
    * - flow_route
      - detailed-route violations
      - 0
-     - not yet measured
+     - 0
    * - flow_antenna
      - antenna violations after routing
      - 0
-     - not yet measured
+     - 0
 
 Layout
 ------
 
-The read core is drawn by one short Magic script for each cell, with the kit's device generators. The other blocks are not drawn yet, so the area of the whole macro is not known. The sizes below are the bounding boxes of the cells' GDS, read with KLayout from a build of the layout scripts on the main branch, and the drawn-cell configuration of run 1628add gives the same areas.
+The read core is drawn by one short Magic script for each cell, with the kit's device generators. The other blocks are not drawn yet, so the area of the whole macro is not known. The sizes below are the bounding boxes of the cells' GDS, read with KLayout from a build of the layout scripts on the main branch, and the drawn-cell configuration of run 7adb7aa gives the same areas.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +351,7 @@ The read core is drawn by one short Magic script for each cell, with the kit's d
      - 63
      - 156.7 fF
 
-In run 1628add each cell has no violation in Magic's full rules or in the kit's KLayout deck, and netgen matches it with its schematic (devices and ports). Extraction is capacitance only, and the planted missing contact in the sense amplifier is caught by LVS. The same drawn column serves as the four data columns and the reference column. Each column has a dummy row at each end, and the floating gates are labelled in its top cell so that the benches' initial conditions reach them. The sense amplifier's mirror devices are split into two fingers each and interdigitated with their diodes between dummies, and the data and reference rows are the same drawing in the same orientation. The timing unit has its logic in one row above the ten segments of its bias resistor.
+In run 7adb7aa each cell has no violation in Magic's full rules or in the kit's KLayout deck, and netgen matches it with its schematic (devices and ports). Extraction is capacitance only, and the planted missing contact in the sense amplifier is caught by LVS. The same drawn column serves as the four data columns and the reference column. Each column has a dummy row at each end, and the floating gates are labelled in its top cell so that the benches' initial conditions reach them. The sense amplifier's mirror devices are split into two fingers each and interdigitated with their diodes between dummies, and the data and reference rows are the same drawing in the same orientation. The timing unit has its logic in one row above the ten segments of its bias resistor.
 
 .. figure:: layout/otp_column.png
    :width: 30%
@@ -355,16 +369,14 @@ In run 1628add each cell has no violation in Magic's full rules or in the kit's 
 Known limits
 ------------
 
-The sense trip is not centred. The sense amplifier trips at 1.07 to 1.13 times the reference current (sensetrip, run 1628add, extracted), so the shifted programmed cell keeps the thinner side of the margin. A trial with the reference mirror at 0.8 of the reference current centred the trip at 0.95 to 0.99 with no wrong read in 250 samples, but then the planted mirror fault (1.36 times too wide) moved the trip only to 1.13 to 1.19, inside the row's 19%. The mirror ratio, the row's bound and the fault have to be settled together (note Read-path bench at the wrong wordline level).
+The sense trip is not centred. The sense amplifier trips at 1.07 to 1.13 times the reference current (sensetrip, run 7adb7aa, extracted), so the shifted programmed cell keeps the thinner side of the margin. A trial with the reference mirror at 0.8 of the reference current centred the trip at 0.95 to 0.99 with no wrong read in 250 samples, but then the planted mirror fault (1.36 times too wide) moved the trip only to 1.13 to 1.19, inside the row's 19%. The mirror ratio, the row's bound and the fault have to be settled together (note Read-path bench at the wrong wordline level).
 
-The stored state was set at tt on the schematic column. On the drawn column the programmed-to-virgin read-current ratio at tt is 11.0 (cellstate, run 1628add, tt, extracted core) against the tenfold of the specification. A characterisation on the extracted column stopped because its coarse table of read current against offset was not monotonic, since the drawn cells differ by position. The stored state is a bench model of initial floating-gate voltages. The macro has no program or verify path, and charge loss is not modelled.
+The stored state was set at tt on the schematic column. On the drawn column the programmed-to-virgin read-current ratio at tt is 11.0 (cellstate, run 7adb7aa, tt, extracted core) against the tenfold of the specification. A characterisation on the extracted column stopped because its coarse table of read current against offset was not monotonic, since the drawn cells differ by position. The stored state is a bench model of initial floating-gate voltages. The macro has no program or verify path, and charge loss is not modelled.
 
-ngspice leaves out the temperature coefficient of res_xhigh_po, so the bias resistor keeps one value at every temperature in simulation. Only the row load_time_derated, the phases of the readpath bench, the minimum reset width and the solid lines of the model sweep apply the kit's law. The derated load time is 69.5 us at ss_cold (timing bench, run 1628add, extracted).
+ngspice leaves out the temperature coefficient of res_xhigh_po, so the bias resistor keeps one value at every temperature in simulation. Only the row load_time_derated, the phases of the readpath bench, the minimum reset width and the solid lines of the model sweep apply the kit's law. The derated load time is 69.5 us at ss_cold (timing bench, run 7adb7aa, extracted).
 
 Only the three drawn cells are extracted, with capacitance only. The row drivers, the column mux and the kit's buffers are schematics with estimated wire loads and junction areas. The antenna rules were not run on the drawn cells.
 
 No noise figure has been made. ngspice's devices are silent in transient, and the sense decision has no estimate from a noise analysis.
 
-The runs are longer than aimed. A whole-circuit load takes 12.9 min of one core at tt and 14.1 min at ss_cold against an aim of 8 min, and a readpath sample 17.2 s at tt and 14.7 s at ss_cold against 15 s (ngspice runs with rusage of the decks that signoff sim wrote, extracted core). CI took 254 and 262 core-minutes and 35.2 and 37.2 minutes on 8 cores in two runs of clean clones, against 200 core-minutes and 30 minutes. The note Whole-circuit load run time tells what was tried.
-
-The real-number model, the logic bench, the Icarus reset test and the flow have no figure in a sign-off run yet (see Real-number model and Logic).
+The runs are longer than aimed. A whole-circuit load takes 12.9 min of one core at tt and 14.1 min at ss_cold against an aim of 8 min, and a readpath sample 17.2 s at tt and 14.7 s at ss_cold against 15 s (ngspice runs with rusage of the decks that signoff sim wrote, extracted core). With the model bench's own five loads, CI took 334.6 core-minutes and 50.8 minutes on 8 cores (run 7adb7aa), against 200 core-minutes and 30 minutes. The note Whole-circuit load run time tells what was tried.

@@ -2,7 +2,7 @@
 
 maaload is a self-timed OTP trim loader for the 1.8 V domain of a SKY130 power-management chip. At power-up it reads a 64-bit calibration word from single-poly PMOS OTP cells and hands it to the chip's reference, oscillator and current-limit trims, with no clock from outside. Each bit compares the selected cell with the reference cell of its row, whose floating gate sits midway between the programmed and virgin states. A timing unit of its own, an SR latch closed through two current-starved delay stages, gives each bit one precharge and one evaluate phase and stops after bit 63.
 
-This release adds the drawn read core. The sense amplifier, the timing unit and the OTP column are drawn by short Magic scripts with the kit's device generators, clean in Magic's and KLayout's DRC and matched by netgen, and every whole-circuit row is judged on their extracted netlists. The other blocks are hand-written SPICE subcircuits on the kit's devices, and the sequencer is SystemVerilog that runs inside ngspice through d_cosim and Verilator. The row drivers share one wordline node that sits on a coarse rail for the whole precharge and on the read-level rail for the whole evaluate, so a row change never reaches the read level, and the timing unit's latch pulses last until their stage has recovered, so no simulator step can lose them.
+This release adds the real-number model of the macro, the sequencer's own testbench and its OpenROAD flow, and the datasheet (doc/datasheet.rst). The model is SystemVerilog around the sequencer's RTL. Its timing unit and its cells follow equations whose parameters come from block runs at the same corner, and at every corner its load time is within 3.5% of the transistors'. The sense amplifier, the timing unit and the OTP column are drawn by short Magic scripts with the kit's device generators, clean in Magic's and KLayout's DRC and matched by netgen, and every whole-circuit row is judged on their extracted netlists. The other blocks are hand-written SPICE subcircuits on the kit's devices, and the sequencer is SystemVerilog that runs inside ngspice through d_cosim and Verilator. The row drivers share one wordline node that sits on a coarse rail for the whole precharge and on the read-level rail for the whole evaluate, so a row change never reaches the read level, and the timing unit's latch pulses last until their stage has recovered, so no simulator step can lose them.
 
 ## Block diagram
 
@@ -32,11 +32,12 @@ This release adds the drawn read core. The sense amplifier, the timing unit and 
 | sense_amp | cells/sense_amp.spice | layout/sense_amp.tcl | current-mirror comparator with precharge, enable and an output node parked by done; mirror pairs interdigitated with dummies |
 | timing_unit | cells/timing_unit.spice | layout/timing_unit.tcl | SR latch, two current-starved delay stages whose outputs are the latch pulses, res_xhigh_po bias, stop on done |
 | maaload | cells/maaload.spice | | the level above, with the kit's sky130_fd_sc_hd__buf_2 cells on vccd between the sequencer and the array |
-| sequencer | rtl/sequencer.sv | | 6-bit bit counter, row and column decoder gated by rd_en, 64-bit output register held at zero until done |
+| sequencer | rtl/sequencer.sv | flow/ (OpenROAD, sky130hd) | 6-bit bit counter, row and column decoder gated by rd_en, 64-bit output register held at zero until done |
+| maaload_model | rtl/maaload_model.sv | | real-number model of the macro around the sequencer: phases from the bias current, stage capacitance and switching level, bits from an EKV read-current law |
 
 ## Results
 
-Figures come from the `signoff run` of both configurations that CI made of this release on 2026-12-21 (`.ci/run` on a clean clone), with the worst corner and the mismatch sample named. "Extracted" means the three drawn cells from their extracted netlists (capacitance only) and nothing else in the circuit; "extracted core" means the drawn sense amplifier, timing unit and OTP column extracted, with the row drivers, the column mux and the kit buffers as schematics. Mismatch rows use 50 fixed-seed samples at each of the five corners.
+Figures come from the `signoff run` of both configurations that CI made of commit 7adb7aa on 2026-12-21 (`.ci/run` on a clean clone), whose circuits, benches and figures this release keeps; both ended in SIGNOFF PASS. The worst corner and the mismatch sample named. "Extracted" means the three drawn cells from their extracted netlists (capacitance only) and nothing else in the circuit; "extracted core" means the drawn sense amplifier, timing unit and OTP column extracted, with the row drivers, the column mux and the kit buffers as schematics. Mismatch rows use 50 fixed-seed samples at each of the five corners.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
@@ -71,22 +72,23 @@ Figures come from the `signoff run` of both configurations that CI made of this 
 | sense output 2 ms after done (sense_parked) | at most 0.1 V | 49 uV | sf_cold | extracted | met |
 | desyncs whose undone step holds a clk edge (cosim_sync) | 0 | 0 | every corner | extracted core | met |
 | standby current drift, 3-5 us against 5-5.9 us after done (standby_settled) | at most 10 nA | 0.61 nA | ff_hot | extracted core | met |
-| model load time against the transistors, logic bench, Icarus reset | | not measured | | | open, see signoff/pending |
+| model load time against the transistors (model_load_time) | at most 10% | 3.50% | ff_hot | model against extracted core | met |
+| self-checking bench of the sequencer around the model (logic_bench) | 0 | 0 failures in 51 checks | | model | met |
+| unknown outputs after reset, Icarus (logic_reset) | 0 | 0 of 172 bits | | RTL | met |
+| setup slack, slow library, 5% derate (flow_setup_slow) | at least 0 | 2.16 ns | ss_n40C_1v44 | routed sequencer | met |
+| hold slack, slow library (flow_hold_slow) | at least 0 | 1.41 ns | ss_n40C_1v44 | routed sequencer | met |
+| setup slack, fast library (flow_setup_fast) | at least 0 | 4.54 ns | ff_n40C_1v95 | routed sequencer | met |
+| hold slack, fast library (flow_hold_fast) | at least 0 | 0.285 ns | ff_n40C_1v95 | routed sequencer | met |
+| detailed-route violations (flow_route) | 0 | 0 | | routed sequencer | met |
+| antenna violations after routing (flow_antenna) | 0 | 0 | | routed sequencer | met |
 
-Both planted faults of signoff/maaload.toml are caught (bias_segments by precharge, reference_ratio by sense_trip), and the missing contact of signoff/read_core.toml by LVS. The three drawn cells have no DRC error in Magic or in the kit's KLayout deck and match their schematics in netgen. At the crossings outside the five corners (`make crossings`, the page Crossings in doc/, run on commit b151f4c, whose cells, benches and extracted netlists this release keeps) no block missed a row.
+The three planted faults of signoff/maaload.toml are caught (bias_segments by precharge, reference_ratio by sense_trip, terminal_count by the logic bench with 13 failures), and the missing contact of signoff/read_core.toml by LVS. The three drawn cells have no DRC error in Magic or in the kit's KLayout deck and match their schematics in netgen. At the crossings outside the five corners (`make crossings`, the page Crossings in doc/, run on commit b151f4c, whose cells, benches and extracted netlists this release keeps) no block missed a row.
 
-At tt the timing unit starts 0.29 us after reset release and runs the 64 cycles in 37.4 us (load bench, tt, extracted core). Reset must be held for at least 3 us, which covers the start of the read-level rail at the slowest corner with the resistor's temperature coefficient that ngspice leaves out. The model and the logic bench are not built yet, and their rows stand in signoff/pending with the rest of the open work.
+At tt the timing unit starts 0.29 us after reset release and runs the 64 cycles in 37.4 us (load bench, tt, extracted core). Reset must be held for at least 3 us, which covers the start of the read-level rail at the slowest corner with the resistor's temperature coefficient that ngspice leaves out.
 
-The sequencer goes through the stock OpenROAD flow on sky130hd (the flow bench), with the slow library at 1.44 V and -40 C, the fast one at 1.95 V and -40 C, and a 5% derate. Its die is 98.4 um square and holds 550 cells, 108 of them taps, at 50% utilisation. The flow rows were met in a `signoff sim` run of the flow bench, not yet in a CI run.
+The model bench takes the model's parameters at each corner from its own runs of the timing unit, the cells and the sense amplifier, through the same netlists as the other benches, then loads the checkerboard word on the model and, for the comparison, on the transistors. The model read the word with no bit error at every corner, and at tt it took 38.15 us against 37.43 us. The planted bias fault moves the model too: with it applied to a copy of commit 0879ec3 the model loaded in 21.3 us at tt (block runs only, outside CI). Over 1.5 to 1.98 V and -40 to 105 C at tt the model's longest load is 55.1 us at 1.5 V and -40 C once the resistor's temperature law is applied (`make model-sweep`, doc/model_sweep.csv, commit 4dd470f).
 
-| row | limit | figure |
-|---|---|---|
-| setup slack, slow library (flow_setup_slow) | at least 0 | 2.16 ns |
-| hold slack, slow library (flow_hold_slow) | at least 0 | 1.41 ns |
-| setup slack, fast library (flow_setup_fast) | at least 0 | 4.54 ns |
-| hold slack, fast library (flow_hold_fast) | at least 0 | 0.285 ns |
-| detailed-route violations (flow_route) | 0 | 0 |
-| antenna violations after routing (flow_antenna) | 0 | 0 |
+The logic bench runs the model with its parameters at tt under Verilator, for the checkerboard, its inverse, all programmed, all virgin and three pseudo-random words, and for a load cut by reset and the load after it. The sequencer goes through the stock OpenROAD flow on sky130hd (the flow bench) with the slow library at 1.44 V and -40 C, the fast one at 1.95 V and -40 C, and a 5% derate, on a 100 ns clock that is shorter than the shortest precharge. Its die is 98.4 um square and holds 550 cells, 108 of them taps, at 50% utilisation.
 
 ### Run time
 
@@ -97,9 +99,10 @@ The sequencer goes through the stock OpenROAD flow on sky130hd (the flow bench),
 | one readpath sample, tt | 17.2 s (2.8 s phases, 14.4 s read) | 690 accepted, 40 rejected in the read | 2,789 in the read | 15 s, missed |
 | one readpath sample, ss_cold | 14.7 s (2.9 s phases, 11.8 s read) | | | 15 s, met |
 | the sequencer's flow (benches/flow.py under /usr/bin/time) | 4.6 min (4.3 user, 0.3 system), 4.7 min wall on one thread | | | |
-| CI, whole | 254 and 262 core-min (user and system), 35.2 and 37.2 min on 8 cores (nproc 8, two runs) | | | 200 core-min and 30 min on 8 cores, missed |
+| the logic bench | 0.4 min, almost all of it Verilator's build | | | |
+| CI, whole, commit 7adb7aa | 334.6 core-min (330.4 user, 4.2 system), 50.8 min on 8 cores (nproc 8) | | | 200 core-min and 30 min on 8 cores, missed |
 
-The loads are ngspice 45 runs with `rusage` of the decks that `signoff sim` wrote for the extracted core (3,764 circuit equations, 742 MOS devices), two at a time on an 8-core machine; the readpath samples are the decks of a `signoff sim` run of readpath with its mismatch samples (tt sample 1, ss_cold sample 34), rerun one at a time on an idle machine. Since readpath reads through the row drivers' own rails rather than a stand-in rail that set the wordline 119 mV low (R1 of the design review), a sample at tt costs 1.7 times as much (the note Read-path bench at the wrong wordline level). In CI the ten loads, five corners by two words, take about 155 core-minutes and the 255 readpath runs about 96, with every core busy; one at a time on an idle machine they would take about 135 and 70 (estimated from the tt and ss_cold runs above), so a 2-core machine would need about 110 minutes for CI, close to the 120 allowed; the note Whole-circuit load run time in doc/notes/ tells what was tried.
+The loads are ngspice 45 runs with `rusage` of the decks that `signoff sim` wrote for the extracted core (3,764 circuit equations, 742 MOS devices), two at a time on an 8-core machine; the readpath samples are the decks of a `signoff sim` run of readpath with its mismatch samples (tt sample 1, ss_cold sample 34), rerun one at a time on an idle machine. Since readpath reads through the row drivers' own rails rather than a stand-in rail that set the wordline 119 mV low (R1 of the design review), a sample at tt costs 1.7 times as much (the note Read-path bench at the wrong wordline level). In the CI run of commit 7adb7aa the ten loads of the load bench took 139 minutes, the five runs of the model bench 74 (of which 3.3 in block runs and the rest in its own whole-circuit loads) and the 255 readpath runs 96, by the times of their run folders with every core busy. On a 2-core machine CI would need about 170 minutes, past the 120 allowed, and signoff/pending lists it (ci_time); the note Whole-circuit load run time in doc/notes/ tells what was tried.
 
 ## Use
 
@@ -112,6 +115,9 @@ signoff, the sign-off command installed on this machine, is a tool the project n
 | `make pictures` | writes the pictures of the drawn cells in doc/layout/ from their GDS |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst |
 | `make cases` | characterises the stored state and writes tests/cases/ |
+| `make model` | builds the real-number model with the model bench's top (Verilator) |
+| `make model-args` | writes the model's parameters at tt from the model bench's block runs to tests/cases/model_typical.args |
+| `make model-sweep` | runs the model over supply and temperature at tt and writes doc/model_sweep.csv and doc/model_sweep.png (needs matplotlib) |
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run` on signoff/read_core.toml and signoff/maaload.toml, and prints signoff/pending |
 
 `make test` is what CI runs (.ci/run).
@@ -122,11 +128,11 @@ signoff, the sign-off command installed on this machine, is a tool the project n
 |---|---|
 | cells/ | one SPICE subcircuit per block |
 | layout/ | one Magic script per drawn cell, and the make rules that run them |
-| rtl/ | the sequencer, its d_cosim wrapper and its build |
+| rtl/ | the sequencer, its d_cosim wrapper, the real-number model and their build |
 | flow/ | the sequencer's OpenROAD design configuration, its SDC and the hook that reports slack at each corner |
-| benches/ | ngspice testbenches, each printing `name = value`, the two-pass read-path bench, the load bench's desync count and the flow bench |
+| benches/ | ngspice testbenches, each printing `name = value`, the two-pass read-path bench, the load bench's desync count, the model bench and its sweep, the logic and flow benches, and the generator of the datasheet's characteristics |
 | sizing/ | gm/ID and delay tables from ngspice sweeps (`make sizing`), and the stored-state characterisation (`make cases`) |
 | crossings/ | the configuration and runner of the crossing runs |
-| tests/ | the project's own tests, the planted faults in tests/faults/, and in tests/cases/ the generated stored state and word patterns |
+| tests/ | the project's own tests, the planted faults in tests/faults/, and in tests/cases/ the generated stored state, word patterns and the model's parameters at tt |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table, the crossing results, the pictures of the drawn cells, and in doc/notes/ a note on each design failure met |
+| doc/ | the datasheet with its generated characteristics and the model sweep, the design review table, the crossing results, the pictures of the drawn cells, and in doc/notes/ a note on each design failure met |
