@@ -23,20 +23,13 @@ module model_tb;
         .word  (word)
     );
 
-    function automatic real plusarg(input string name);
-        real value;
-        if (!$value$plusargs({name, "=%f"}, value))
-            $fatal(1, "model_tb: plusarg %s is missing", name);
-        return value;
-    endfunction
-
     initial begin
-        vdda = plusarg("vdda");
-        vccd = plusarg("vccd");
-        reset_us = plusarg("reset_us");
-        fg_one = plusarg("fg_one");
-        fg_zero = plusarg("fg_zero");
-        fg_ref = plusarg("fg_ref");
+        vdda = macro.plusarg("vdda");
+        vccd = macro.plusarg("vccd");
+        reset_us = macro.plusarg("reset_us");
+        fg_one = macro.plusarg("fg_one");
+        fg_zero = macro.plusarg("fg_zero");
+        fg_ref = macro.plusarg("fg_ref");
         if (!$value$plusargs("pattern=%h", pattern))
             $fatal(1, "model_tb: plusarg pattern is missing");
         for (int i = 0; i < 64; i++)
