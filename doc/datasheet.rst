@@ -379,4 +379,4 @@ Only the three drawn cells are extracted, with capacitance only. The row drivers
 
 No noise figure has been made. ngspice's devices are silent in transient, and the sense decision has no estimate from a noise analysis.
 
-The runs are longer than aimed. A whole-circuit load takes 12.9 min of one core at tt and 14.1 min at ss_cold against an aim of 8 min, and a readpath sample 17.2 s at tt and 14.7 s at ss_cold against 15 s (ngspice runs with rusage of the decks that signoff sim wrote, extracted core). With the model bench's own five loads, CI took 334.6 core-minutes and 50.8 minutes on 8 cores (run 7adb7aa), against 200 core-minutes and 30 minutes. The note Whole-circuit load run time tells what was tried.
+The runs are longer than aimed. A whole-circuit load takes 12.9 min of one core at tt and 14.1 min at ss_cold against an aim of 8 min, and a readpath sample 17.2 s at tt and 14.7 s at ss_cold against 15 s (ngspice runs with rusage of the decks that signoff sim wrote, extracted core). With the model bench's own five loads, CI took 334.6 core-minutes and 50.8 minutes on 8 cores (run 7adb7aa), and 346.9 core-minutes and 52.0 minutes in a CI run of commit 45ec3cd with the same circuits and benches, against 200 core-minutes and 30 minutes. The note Whole-circuit load run time tells what was tried.

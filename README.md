@@ -100,7 +100,7 @@ The logic bench runs the model with its parameters at tt under Verilator, for th
 | one readpath sample, ss_cold | 14.7 s (2.9 s phases, 11.8 s read) | | | 15 s, met |
 | the sequencer's flow (benches/flow.py under /usr/bin/time) | 4.6 min (4.3 user, 0.3 system), 4.7 min wall on one thread | | | |
 | the logic bench | 0.4 min, almost all of it Verilator's build | | | |
-| CI, whole, commit 7adb7aa | 334.6 core-min (330.4 user, 4.2 system), 50.8 min on 8 cores (nproc 8) | | | 200 core-min and 30 min on 8 cores, missed |
+| CI, whole, commits 7adb7aa and 45ec3cd | 334.6 and 346.9 core-min (user and system), 50.8 and 52.0 min on 8 cores (nproc 8, two runs) | | | 200 core-min and 30 min on 8 cores, missed |
 
 The loads are ngspice 45 runs with `rusage` of the decks that `signoff sim` wrote for the extracted core (3,764 circuit equations, 742 MOS devices), two at a time on an 8-core machine; the readpath samples are the decks of a `signoff sim` run of readpath with its mismatch samples (tt sample 1, ss_cold sample 34), rerun one at a time on an idle machine. Since readpath reads through the row drivers' own rails rather than a stand-in rail that set the wordline 119 mV low (R1 of the design review), a sample at tt costs 1.7 times as much (the note Read-path bench at the wrong wordline level). In the CI run of commit 7adb7aa the ten loads of the load bench took 139 minutes, the five runs of the model bench 74 (of which 3.3 in block runs and the rest in its own whole-circuit loads) and the 255 readpath runs 96, by the times of their run folders with every core busy. On a 2-core machine CI would need about 170 minutes, past the 120 allowed, and signoff/pending lists it (ci_time); the note Whole-circuit load run time in doc/notes/ tells what was tried.
 
