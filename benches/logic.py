@@ -6,6 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model import stored_offsets  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_ARGS = ROOT / "tests/cases/model_typical.args"
 ARGS_VARIABLE = "LOGIC_MODEL_ARGS"
@@ -49,13 +52,8 @@ def model_plusargs(path):
 
 def stored_state(text):
     """fg_one, fg_zero and fg_ref from the .param lines of the stored-state include."""
-    found = {}
-    for bench_name, name in STORED_NAMES.items():
-        values = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(values) != 1 or not re.fullmatch(NUMBER, values[0]):
-            raise ValueError(f"the stored state gives no single number for {name}")
-        found[bench_name] = float(values[0])
-    return found
+    offsets = stored_offsets(text)
+    return {bench_name: offsets[name.removeprefix("fg_")] for bench_name, name in STORED_NAMES.items()}
 
 
 def words(text):

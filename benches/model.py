@@ -41,6 +41,7 @@ STATES = ["prog", "virgin", "ref", "prog_shift", "virgin_shift"]
 CHECKERBOARD = sum(1 << bit for bit in range(64) if (bit // 4 + bit % 4) % 2 == 0)
 RESET_US = 3.0
 BOLTZMANN_OVER_Q = 8.617333e-5
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"^.*(?:\b(?:error|fatal)\b|failed!|timestep too small|no such command).*$",
                    re.IGNORECASE | re.MULTILINE)
 # bias resistor of the timing unit: ten segments of 66 um at 0.35 um
@@ -52,8 +53,8 @@ def stored_offsets(text):
     offsets = {}
     for state in STATES:
         found = re.findall(rf"^\.param\s+fg_{state}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise ValueError(f"the stored state gives {len(found)} values of fg_{state}, not one")
+        if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
+            raise ValueError(f"the stored state gives no single number for fg_{state}")
         offsets[state] = float(found[0])
     return offsets
 
