@@ -16,8 +16,9 @@ ctpre tpre_o 0 20f
 ctsae tsae_o 0 20f
 ctclk tclk 0 5f
 
-* sequence: row 3 and the data column from rd_en, so the shifted virgin cell is the first read, while
-* the reference branch starts from off (cycle 0). the column before it then holds a programmed cell
+* sequence: row 3 from rd_en, so the shifted virgin cell is the first read, while the reference branch
+* starts from off (cycle 0). the data column is selected before rd_en, as the sequencer holds its first
+* column through reset, so its bitline starts parked with sin. the column before it then holds a programmed cell
 * for three bit periods, and the same cell is read again as sin steps down (cycle 4). row 12 follows
 * with a virgin neighbour for one period, then the shifted programmed cell as sin steps up (cycle 6).
 * a bitline's history can only help a programmed cell, so one period is enough before it
@@ -25,9 +26,9 @@ vrow3 row3_s 0 pwl(0 0 {ton+ts} 0 {ton+ts+edge} {vdd} {ton+ts+5*tper_d} {vdd} {t
 rrow3 row3_s row3 1k
 vrow12 row12_s 0 pwl(0 0 {ton+ts+5*tper_d} 0 {ton+ts+5*tper_d+edge} {vdd})
 rrow12 row12_s row12 1k
-vc0 c0_s 0 pwl(0 0 {ton+ts} 0 {ton+ts+edge} {vdd} {ton+ts+tper_d} {vdd} {ton+ts+tper_d+edge} 0 {ton+ts+4*tper_d} 0 {ton+ts+4*tper_d+edge} {vdd} {ton+ts+5*tper_d} {vdd} {ton+ts+5*tper_d+edge} 0 {ton+ts+6*tper_d} 0 {ton+ts+6*tper_d+edge} {vdd})
+vc0 c0_s 0 pwl(0 {vdd} {ton+ts+tper_d} {vdd} {ton+ts+tper_d+edge} 0 {ton+ts+4*tper_d} 0 {ton+ts+4*tper_d+edge} {vdd} {ton+ts+5*tper_d} {vdd} {ton+ts+5*tper_d+edge} 0 {ton+ts+6*tper_d} 0 {ton+ts+6*tper_d+edge} {vdd})
 rc0 c0_s c0 1k
-vc1 c1_s 0 pwl(0 {vdd} {ton+ts} {vdd} {ton+ts+edge} 0 {ton+ts+tper_d} 0 {ton+ts+tper_d+edge} {vdd} {ton+ts+4*tper_d} {vdd} {ton+ts+4*tper_d+edge} 0 {ton+ts+5*tper_d} 0 {ton+ts+5*tper_d+edge} {vdd} {ton+ts+6*tper_d} {vdd} {ton+ts+6*tper_d+edge} 0)
+vc1 c1_s 0 pwl(0 0 {ton+ts+tper_d} 0 {ton+ts+tper_d+edge} {vdd} {ton+ts+4*tper_d} {vdd} {ton+ts+4*tper_d+edge} 0 {ton+ts+5*tper_d} 0 {ton+ts+5*tper_d+edge} {vdd} {ton+ts+6*tper_d} {vdd} {ton+ts+6*tper_d+edge} 0)
 rc1 c1_s c1 1k
 vpre pre_s 0 pulse(0 {vdd} {ton} {edge} {edge} {tpre_d-edge} {tper_d})
 rpre pre_s pre 1k
@@ -41,13 +42,13 @@ xrows 0 0 0 row3 0 0 0 0 0 0 0 0 row12 0 0 0 rden pre vbn
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda 0 row_drivers
 
 * the data column, its reference, and the column read before it
-xdata bl0 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
-xref blr sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
-xnext bl1 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
+xdata bl0 sl0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
+xref blr slr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
+xnext bl1 sl1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
 
 * the two other columns of the mux as one programmed column, so the shared park level sits high
-xother blo sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
-xmux c0 c1 0 0 rden bl0 bl1 blo blo blr sin sref vdda 0 column_mux
+xother blo sl2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
+xmux c0 c1 0 0 rden sl vbn bl0 bl1 blo blo blr sl0 sl1 sl2 sl3 slr sin sref vdda 0 column_mux
 xsense sin sref pre sae 0 dout vdda 0 sense_amp
 
 * stored state: the targets on rows 3 and 12, a programmed neighbour on row 3, and every other data

@@ -38,13 +38,13 @@ xtiming reset done pre sae clk vbn vdda vssa timing_unit
 xrow row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre vbn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda vssa row_drivers
 
 * array, four data columns and the reference column
-xcol0 bl0 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
-xcol1 bl1 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
-xcol2 bl2 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
-xcol3 bl3 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
-xcolr blr sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
+xcol0 bl0 sl0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
+xcol1 bl1 sl1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
+xcol2 bl2 sl2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
+xcol3 bl3 sl3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
+xcolr blr slr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
 
 * read path
-xmux col0 col1 col2 col3 rd_en bl0 bl1 bl2 bl3 blr sin sref vdda vssa column_mux
+xmux col0 col1 col2 col3 rd_en sl vbn bl0 bl1 bl2 bl3 blr sl0 sl1 sl2 sl3 slr sin sref vdda vssa column_mux
 xsense sin sref pre sae done dout vdda vssa sense_amp
 .ends
