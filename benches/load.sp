@@ -8,7 +8,7 @@ maaload whole circuit, one load after the shortest reset from the state that don
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
-vinv inv 0 {inverse}
+vword wordsel 0 {word}
 
 * reset for exactly treset_min, 5 ns edge through 1 kohm
 vrst rs 0 pwl(0 {vdd} {treset_min} {vdd} {treset_min + 5n} 0)
@@ -35,7 +35,9 @@ xmacro reset clk dout row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 ro
 + col0 col1 col2 col3 rd_en done vdda vccd 0 maaload
 
 .control
-save v(vdda) v(reset) v(done) v(after) v(inv) i(vdda) v(xmacro.pre) v(xmacro.sae) v(clk)
+save v(vdda) v(vccd) v(reset) v(done) v(after) v(wordsel) i(vdda) i(vccd) v(xmacro.pre) v(xmacro.sae) v(clk)
++ v(dout) v(rd_en) v(col0) v(col1) v(col2) v(col3) v(row0) v(row1) v(row2) v(row3) v(row4) v(row5) v(row6)
++ v(row7) v(row8) v(row9) v(row10) v(row11) v(row12) v(row13) v(row14) v(row15)
 + v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8) v(word9) v(word10) v(word11)
 + v(word12) v(word13) v(word14) v(word15) v(word16) v(word17) v(word18) v(word19) v(word20) v(word21) v(word22)
 + v(word23) v(word24) v(word25) v(word26) v(word27) v(word28) v(word29) v(word30) v(word31) v(word32) v(word33)
@@ -46,7 +48,7 @@ stop when v(after) > 6
 tran 20n 150u
 
 let half = v(vdda)[0]/2
-let inverse = v(inv)[0]
+let word = v(wordsel)[0]
 meas tran trel when v(reset)=$&half fall=1
 meas tran tdone when v(done)=$&half rise=1
 meas tran tsae when v(xmacro.sae)=$&half rise=1 from=$&trel
@@ -56,12 +58,21 @@ let load_time_us = (tdone - trel)*1e6
 print start_us load_time_us
 
 meas tran iload avg i(vdda) from=$&trel to=$&tdone
+meas tran iload_vccd avg i(vccd) from=$&trel to=$&tdone
 let supply_avg_ua = -iload*1e6
+let vccd_avg_ua = -iload_vccd*1e6
 let quiet_from = tdone + 3u
 let quiet_to = tdone + 5u
 meas tran iquiet avg i(vdda) from=$&quiet_from to=$&quiet_to
+meas tran iquiet_vccd avg i(vccd) from=$&quiet_from to=$&quiet_to
 let standby_na = -iquiet*1e9
-print supply_avg_ua standby_na
+let vccd_standby_na = -iquiet_vccd*1e9
+print supply_avg_ua vccd_avg_ua standby_na vccd_standby_na
+
+* energy of a bit from both supplies over the load
+let vdda_energy_pj = supply_avg_ua*v(vdda)[0]*load_time_us/64
+let energy_pj = vdda_energy_pj + vccd_avg_ua*v(vccd)[0]*load_time_us/64
+print energy_pj vdda_energy_pj
 
 * the same current a microsecond later, to show that every node has settled when standby is taken
 let late_from = tdone + 5u
@@ -82,13 +93,29 @@ foreach node xmacro.pre xmacro.sae clk
 end
 print edges_after_done
 
-* rising edges of clk for the desync count, as lines that carry no figure
-let k = 1
-while k <= 64
-  meas tran clk_rise when v(clk)=$&half rise=$&k
-  echo "clk rises at $&clk_rise"
+* the sequencer's side of the run, for the co-simulation check: its clk and dout inputs, done, and
+* the row and column it selects as indices, with the number of selects high beside each
+let column = 0
+let columns_on = 0
+let k = 0
+while k < 4
+  let on = v(col$&k) gt v(vccd)/2
+  let column = column + k*on
+  let columns_on = columns_on + on
   let k = k + 1
 end
+let row = 0
+let rows_on = 0
+let k = 0
+while k < 16
+  let on = v(row$&k) gt v(vccd)/2
+  let row = row + k*on
+  let rows_on = rows_on + on
+  let k = k + 1
+end
+set wr_singlescale
+wrdata sequencer_trace.txt v(clk) v(dout) v(done) column row columns_on rows_on v(rd_en)
+echo "trace written"
 
 * bits that reach the trims before done
 let before = tdone - 2n
@@ -101,11 +128,10 @@ while i < 64
 end
 print word_before_done
 
-* loaded word against the checkerboard, bit n at row n/4 and column n mod 4, programmed reads 1
+* loaded word against the stored one, bit n at row n/4 and column n mod 4, programmed reads 1.
+* word 0 is the checkerboard, programmed where row + column is even, 1 its inverse, 2 all programmed
 let check_at = tdone + 1u
 let bit_errors = 0
-let word_lo = 0
-let word_hi = 0
 let i = 0
 while i < 64
   meas tran bit_value find v(word$&i) at=$&check_at
@@ -113,15 +139,11 @@ while i < 64
   let row = floor(i/4)
   let column = i - 4*row
   let even = (row + column) - 2*floor((row + column)/2) eq 0
-  let programmed = even ne (inverse gt 0.5)
+  let programmed = (word eq 2) or (even ne (word eq 1))
   let bit_errors = bit_errors + (bit ne programmed)
-  if i < 32
-    let word_lo = word_lo + bit*2^i
-  else
-    let word_hi = word_hi + bit*2^(i - 32)
-  end
+  echo "loaded bit $&i $&bit"
   let i = i + 1
 end
-print bit_errors word_hi word_lo
+print bit_errors
 .endc
 .end

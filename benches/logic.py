@@ -2,11 +2,12 @@
 """Runs the sequencer inside the real-number model under Verilator, and its reset test in Icarus."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
+from decks import run  # noqa: E402
 from model import stored_offsets  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +20,7 @@ BENCH = ROOT / "benches/logic_tb.sv"
 RESET_BENCH = ROOT / "benches/logic_reset_tb.sv"
 STORED_NAMES = {"fg_one": "fg_prog", "fg_zero": "fg_virgin", "fg_ref": "fg_ref"}
 MAX_WORDS = 16
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = decks.NUMBER
 
 # wall-clock guards against a hung tool, since the loads themselves time out in simulated time
 COMPILE_SECONDS = 600
@@ -79,22 +80,6 @@ def count(text, name):
     if not re.fullmatch(r"\d+", values[0]):
         raise ValueError(f"{name} = {values[0][:40]} is not a count")
     return int(values[0])
-
-
-def run(command, folder, name, seconds, env=None):
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                timeout=seconds, env=env)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"{name} did not finish in {seconds} s")
-    except OSError as error:
-        raise RuntimeError(f"{name} did not start: {error}")
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        tail = log.strip().splitlines()[-1:] or ["no output"]
-        raise RuntimeError(f"{name} exited with {result.returncode}: {tail[0][:120]}")
-    return log
 
 
 def verilator(folder):

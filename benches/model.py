@@ -1,49 +1,33 @@
 #!/usr/bin/env python3
-"""The real-number model against the transistors at one corner, with parameters from block runs.
-
-The block runs and the whole-circuit load are this bench's own, so nothing is taken from the other benches.
-"""
+"""The real-number model's parameters from block runs at one corner, and the model's own runs."""
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from desync import count as desync_count  # noqa: E402
-from readpath import figures, simulate  # noqa: E402
+import decks  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = decks.ROOT
 TIMING = ROOT / "benches/model_timing.sp"
 CELLS = ROOT / "benches/cellstate.sp"
 SENSE = ROOT / "benches/sensetrip.sp"
-LOAD = ROOT / "benches/load.sp"
-MACRO = ROOT / "cells/maaload.spice"
-SEQUENCER = ROOT / "benches/sequencer.inc"
-STORED_STATE = ROOT / "tests/cases/stored_state.inc"
 MODEL = ROOT / "build/rtl/model/model_tb"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BUFFER = "sky130_fd_sc_hd__buf_2"
-BLOCKS = ["otp_column", "row_drivers", "column_mux", "sense_amp", "timing_unit"]
 
 TIMING_NAMES = ["vsupply", "bias_ua", "bias_vgs_v", "resistor_ohm", "stage_ratio", "stage1_cap_ff",
                 "stage2_cap_ff", "stage1_switch_v", "stage2_switch_v", "start_logic_ns",
                 "evaluate_logic_ns", "precharge_logic_ns", "gap_ns"]
 CELL_NAMES = ["iprog_ua", "ivirgin_ua", "iref_ua", "iprog_shift_ua", "ivirgin_shift_ua", "gate_prog",
               "gate_virgin", "gate_ref", "gate_prog_shift", "gate_virgin_shift", "wlr_read", "vdda_read"]
-LOAD_NAMES = ["start_us", "load_time_us", "bit_errors"]
 MODEL_NAMES = ["start_us", "load_time_us", "bit_errors"]
 STATES = ["prog", "virgin", "ref", "prog_shift", "virgin_shift"]
 # the checkerboard of the load bench: bit 4 row + column is programmed where row + column is even
 CHECKERBOARD = sum(1 << bit for bit in range(64) if (bit // 4 + bit % 4) % 2 == 0)
 RESET_US = 3.0
 BOLTZMANN_OVER_Q = 8.617333e-5
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR = re.compile(r"^.*(?:\b(?:error|fatal)\b|failed!|timestep too small|no such command).*$",
-                   re.IGNORECASE | re.MULTILINE)
+NUMBER = decks.NUMBER
 # bias resistor of the timing unit: ten segments of 66 um at 0.35 um
 RESISTOR_SQUARES = 10 * 66 / 0.35
 
@@ -105,14 +89,6 @@ def resistor_scale(resistor_ohm, temperature_c):
     return 1 + tc1 * (temperature_c - 25) + tc2 * (temperature_c - 25) ** 2
 
 
-def checked(log, name):
-    """An ngspice log with no error line, or a failure naming the run."""
-    found = ERROR.search(log)
-    if found:
-        raise RuntimeError(f"{name}: {found.group(0).strip()}")
-    return log
-
-
 def load_time_error_pct(model_us, transistors_us):
     """Distance of the model's load time from the transistors', in percent of the latter."""
     if not transistors_us > 0 or not model_us > 0:
@@ -120,153 +96,50 @@ def load_time_error_pct(model_us, transistors_us):
     return 100 * abs(model_us - transistors_us) / transistors_us
 
 
-def without_includes(text):
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n"
+def block_runs(header, netlist, folder, offsets, temperature_c):
+    """The model's corner parameters from runs of the timing unit, the cells and the sense amplifier
+    through signoff's header and netlists, with the figures that the bench prints beside them."""
+    def block(template, name, names):
+        text = decks.deck(template, header, netlist, folder)
+        return decks.figures(decks.simulate(text, folder, name), names)
 
+    timing = block(TIMING, "timing", TIMING_NAMES)
+    cell_figures = block(CELLS, "cells", CELL_NAMES)
+    trip_ratio = block(SENSE, "sense", ["trip_ratio"])["trip_ratio"]
 
-def kit_buffer():
-    """The kit's buffer subcircuit, copied from the kit's netlist at run time."""
-    if not os.environ.get("PDK_ROOT"):
-        raise ValueError("PDK_ROOT is not set")
-    path = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
-    found = re.search(rf"^\.subckt {BUFFER}\b.*?^\.ends\b.*?$", path.read_text(), re.MULTILINE | re.DOTALL)
-    if not found:
-        raise ValueError(f"{BUFFER} is not in {path}")
-    return found.group(0) + "\n"
+    gates = {state: cell_figures[f"gate_{state}"] for state in STATES}
+    cells = gate_law(offsets, gates, cell_figures["vdda_read"], cell_figures["wlr_read"])
+    currents = [cell_figures[f"i{state}_ua"] for state in STATES]
+    source_gate = [cell_figures["vdda_read"] - gates[state] for state in STATES]
+    law = current_law(source_gate, currents, temperature_c)
 
-
-def deck(template, header, netlist, folder, extra_params=""):
-    """The template with signoff's header and netlists, and every block or kit cell they leave out."""
-    netlist_text = Path(netlist).read_text()
-    lines = template.replace("$ROOT", str(ROOT)).splitlines()
-    if not lines or lines[0].startswith("."):
-        raise ValueError("a deck template must start with its title line")
-    body = [lines[0], f".include {header}", f".include {netlist}"]
-    for name in BLOCKS:
-        if not re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.MULTILINE | re.IGNORECASE):
-            body.append(f".include {ROOT / 'cells' / (name + '.spice')}")
-    if not re.search(rf"^\.subckt\s+{BUFFER}\s", netlist_text, re.MULTILINE | re.IGNORECASE):
-        buffer = folder / f"{BUFFER}.spice"
-        buffer.write_text(kit_buffer())
-        body.append(f".include {buffer}")
-    if extra_params:
-        body.append(extra_params)
-    for line in lines[1:]:
-        if re.match(r"\.include\s+\S*/cells/\w+\.spice\s*$", line, re.IGNORECASE):
-            continue
-        body.append(line)
-    return "\n".join(body) + "\n"
-
-
-def load_deck(header, netlist, folder):
-    """load.sp on the checkerboard, with the macro's level and the sequencer's bridges as local copies."""
-    macro = folder / "maaload.spice"
-    macro.write_text(without_includes(MACRO.read_text()))
-    sequencer = folder / "sequencer.inc"
-    sequencer.write_text(SEQUENCER.read_text().replace("$ROOT", str(ROOT)))
-    template = LOAD.read_text()
-    template = template.replace("$ROOT/cells/maaload.spice", str(macro))
-    template = template.replace("$ROOT/benches/sequencer.inc", str(sequencer))
-    return deck(template, header, netlist, folder, ".param inverse=0")
-
-
-def run_model(arguments, folder):
-    if not MODEL.is_file():
-        raise RuntimeError(f"{MODEL} is missing; make model builds it")
-    result = subprocess.run([str(MODEL)] + arguments, cwd=folder, capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / "model.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"the model exited with {result.returncode}")
-    return log
-
-
-def model_arguments(timing, cells, law, trip_ratio, offsets, vdda, vccd, temperature_c):
     values = {name: timing[name] for name in TIMING_NAMES if name not in ("vsupply", "bias_ua")}
-    values.update(law)
-    values.pop("fit_error_pct", None)
+    values.update({name: value for name, value in law.items() if name != "fit_error_pct"})
     values.update(cells)
     values.update({"trip_ratio": trip_ratio, "temperature_c": temperature_c})
-    corner = [f"+{name}={value:.9g}" for name, value in values.items()]
-    bench = [f"+vdda={vdda:.9g}", f"+vccd={vccd:.9g}", f"+reset_us={RESET_US:g}",
-             f"+fg_one={offsets['prog']:.9g}", f"+fg_zero={offsets['virgin']:.9g}",
-             f"+fg_ref={offsets['ref']:.9g}", f"+pattern={CHECKERBOARD:016x}"]
-    return corner, bench
+    shown = {name: timing[name] for name in ["bias_ua", "bias_vgs_v", "stage1_cap_ff", "stage2_cap_ff",
+                                              "stage1_switch_v", "stage2_switch_v"]}
+    shown.update(cells)
+    shown.update(law)
+    shown["trip_ratio"] = trip_ratio
+    return values, shown
 
 
-def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdda = float(os.environ["SIGNOFF_VDD"])
-        vccd = float(os.environ["SIGNOFF_VCCD"])
-        temperature_c = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as missing:
-        print(f"model: {missing} is not set; signoff runs this bench", file=sys.stderr)
-        return 1
-    try:
-        offsets = stored_offsets(STORED_STATE.read_text())
-
-        # block runs
-        def block(template, name, names):
-            text = deck(template.read_text(), header, netlist, folder)
-            return figures(checked(simulate(text, folder, name), name), names)
-
-        timing = block(TIMING, "timing", TIMING_NAMES)
-        cell_figures = block(CELLS, "cells", CELL_NAMES)
-        trip_ratio = block(SENSE, "sense", ["trip_ratio"])["trip_ratio"]
-
-        # current and gate laws of the cells
-        gates = {state: cell_figures[f"gate_{state}"] for state in STATES}
-        cells = gate_law(offsets, gates, cell_figures["vdda_read"], cell_figures["wlr_read"])
-        currents = [cell_figures[name] for name in ["iprog_ua", "ivirgin_ua", "iref_ua", "iprog_shift_ua",
-                                                    "ivirgin_shift_ua"]]
-        source_gate = [cell_figures["vdda_read"] - gates[state] for state in STATES]
-        law = current_law(source_gate, currents, temperature_c)
-
-        # the model, then the transistors
-        corner, bench = model_arguments(timing, cells, law, trip_ratio, offsets, vdda, vccd, temperature_c)
-        (folder / "model.args").write_text("\n".join(corner) + "\n")
-        arguments = corner + bench
-        model = figures(run_model(arguments, folder), MODEL_NAMES)
-        scale = resistor_scale(timing["resistor_ohm"], temperature_c)
-        derated = figures(run_model(arguments + [f"+resistor_scale={scale:.9g}"], folder), MODEL_NAMES)
-        # the sweep of the datasheet runs the model alone
-        if os.environ.get("MODEL_BLOCKS_ONLY") != "1":
-            log = checked(simulate(load_deck(header, netlist, folder), folder, "load"), "load")
-            transistors = figures(log, LOAD_NAMES)
-            # a desync whose undone step holds a clk edge makes the whole-circuit load suspect
-            desyncs, desyncs_at_clk = desync_count(log)
-            if desyncs_at_clk:
-                raise RuntimeError(f"the whole-circuit load has {desyncs_at_clk} desyncs at a clk edge")
-            error = load_time_error_pct(model["load_time_us"], transistors["load_time_us"])
-    except (ValueError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-
-    print(f"vdda = {vdda:.6g}")
-    print(f"temperature_c = {temperature_c:.6g}")
-    for name in ["bias_ua", "bias_vgs_v", "stage1_cap_ff", "stage2_cap_ff", "stage1_switch_v", "stage2_switch_v"]:
-        print(f"{name} = {timing[name]:.6g}")
-    for name, value in list(cells.items()) + list(law.items()):
-        print(f"{name} = {value:.6g}")
-    print(f"trip_ratio = {trip_ratio:.6g}")
-    print(f"model_start_us = {model['start_us']:.6g}")
-    print(f"model_load_time_us = {model['load_time_us']:.6g}")
-    print(f"model_bit_errors = {model['bit_errors']:.0f}")
-    print(f"resistor_scale = {scale:.6g}")
-    print(f"model_load_time_derated_us = {derated['load_time_us']:.6g}")
-    if os.environ.get("MODEL_BLOCKS_ONLY") == "1":
-        print("model: blocks and model only, no whole-circuit load", file=sys.stderr)
-        return 0
-    print(f"transistor_start_us = {transistors['start_us']:.6g}")
-    print(f"transistor_load_time_us = {transistors['load_time_us']:.6g}")
-    print(f"transistor_bit_errors = {transistors['bit_errors']:.0f}")
-    print(f"transistor_desyncs = {desyncs}")
-    print(f"load_time_error_pct = {error:.4g}")
-    return 0
+def corner_arguments(values):
+    return [f"+{name}={value:.9g}" for name, value in values.items()]
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def bench_arguments(offsets, vdda, vccd, pattern):
+    return [f"+vdda={vdda:.9g}", f"+vccd={vccd:.9g}", f"+reset_us={RESET_US:g}",
+            f"+fg_one={offsets['prog']:.9g}", f"+fg_zero={offsets['virgin']:.9g}",
+            f"+fg_ref={offsets['ref']:.9g}", f"+pattern={pattern:016x}"]
+
+
+def run(arguments, folder, name="model"):
+    """One load of the model; its start, load time and bit errors."""
+    if not MODEL.is_file():
+        raise decks.BenchError(f"{MODEL} is missing; make model builds it")
+    log = decks.run([str(MODEL)] + arguments, folder, name, seconds=600)
+    return decks.figures(log, MODEL_NAMES)
+
+

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Load time of the real-number model over supply and temperature at tt, for the datasheet.
 
-Each point takes the model's parameters from its own block runs (the model bench without its
+Each point takes the model's parameters from its own block runs (the load bench without its
 whole-circuit load) and runs the model twice: with the resistor as ngspice simulates it, and with
 the kit's temperature law for res_xhigh_po that ngspice leaves out.
 """
@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from readpath import figures  # noqa: E402
+from decks import BenchError, figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = [1.5, 1.62, 1.74, 1.86, 1.98]
@@ -25,7 +25,7 @@ LIMIT_US = 80.0
 
 def collect(folder):
     points = []
-    logs = sorted(folder.glob("spec/model/*/command.log"))
+    logs = sorted(folder.glob("spec/load/*/command.log"))
     if len(logs) != len(SUPPLIES) * len(TEMPERATURES):
         raise RuntimeError(f"{len(logs)} runs in {folder}, not {len(SUPPLIES) * len(TEMPERATURES)}")
     for log in logs:
@@ -73,15 +73,15 @@ def main():
     arguments = parser.parse_args()
 
     folder = ROOT / arguments.out
-    command = ["signoff", "sim", "signoff/maaload.toml", "model", "--corner", "tt",
+    command = ["signoff", "sim", "signoff/maaload.toml", "load", "--corner", "tt", "--at", "word=0",
                "--at", "vdd=" + ",".join(str(value) for value in SUPPLIES),
                "--at", "temp=" + ",".join(str(value) for value in TEMPERATURES),
                "-j", str(arguments.j), "--out", str(folder)]
-    environment = dict(os.environ, MODEL_BLOCKS_ONLY="1")
+    environment = dict(os.environ, LOAD_MODEL_ONLY="1")
     subprocess.run(command, cwd=ROOT, env=environment, check=False)
     try:
         points = collect(folder)
-    except (RuntimeError, ValueError) as error:
+    except (BenchError, RuntimeError, ValueError) as error:
         print(f"model_sweep: {error}", file=sys.stderr)
         return 1
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,

@@ -2,7 +2,7 @@ row drivers switching rows under five columns of wordline load
 
 .include $ROOT/tests/cases/stored_state.inc
 .include $ROOT/tests/cases/word_pattern.inc
-.param inverse=0
+.param word=0
 
 * the rails start parked at vssa, as done leaves them, and the bias starts at tb. read enable and
 * the first row follow after exactly the minimum reset, then a row change every four bits, each

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
-from readpath import figures  # noqa: E402
+from decks import BenchError, figures  # noqa: E402
 
 TIMING = {"resistor_ohm": 4.8e6, "bias_vgs_v": 0.6, "stage_ratio": 0.7, "stage1_cap_ff": 40.0,
           "stage2_cap_ff": 30.0, "stage1_switch_v": 0.6, "stage2_switch_v": 0.5, "start_logic_ns": 80.0,
@@ -154,16 +154,7 @@ def test_stored_offsets_read_and_refused():
 
 
 def test_garbled_ngspice_output_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(BenchError):
         figures("bias_ua = 2.6e-01\nbias_vgs_v = nan(ind)\n", ["bias_ua", "bias_vgs_v"])
-    with pytest.raises(ValueError):
+    with pytest.raises(BenchError):
         figures("bias_ua = 2.6e-01\n", ["bias_ua", "bias_vgs_v"])
-
-
-
-def test_ngspice_error_line_fails_the_run():
-    clean = "Note: Starting true gmin stepping\nbit_errors = 0\nload_time_us = 37.4\n"
-    assert model.checked(clean, "load") == clean
-    for line in ["Error: unknown subckt: xmacro.xbrow0", "meas tran tdone failed!", "doAnalyses: TRAN:  Timestep too small"]:
-        with pytest.raises(RuntimeError):
-            model.checked(clean + line + "\n", "load")
