@@ -71,7 +71,7 @@ Second review
    * - C3
      - An unselected bitline charges towards vdda while its row is on, so when its column is selected the data current starts above its final value and a virgin cell can look programmed. A one-column bench that never deselects its column does not see it.
      - hides a read_word failure
-     - column_mux parks every unselected bitline on a shared diode near the sense level, so a newly selected bitline brings little charge. readpath keeps the data column deselected with its row on for three bit periods and selects it at the start of precharge, for both cell states, with the other columns programmed so that the park level sits highest.
+     - column_mux parks every unselected bitline on a shared diode near the sense level, so a newly selected bitline brings little charge. An unselected column's selectline is now off as well (C12), so its cell no longer charges the bitline and the park runs on a quarter of the timing bias. readpath keeps the data column deselected with its row on for three bit periods and selects it at the start of precharge, for both cell states, with the other columns programmed.
      - read_margin (``readpath.wrong_reads``), ``readpath.settle_slack_ns`` (row sense_settle)
    * - C4
      - The output register is written bit by bit and connected to the trims, so a signed trim passes through large wrong values while the chip powers up.
@@ -116,13 +116,38 @@ The changes that the first circuit made to the plan were reviewed once more by r
    * - C9
      - A whole-circuit load at tt with ``set xtrtol=7`` read 10 of 64 bits wrong, many of them the first or last read of a row, with 17 co-simulation desyncs.
      - a passing read_word that a small change of numerics breaks
-     - The error came from the co-simulation: the sense output was right at every clk edge, and a desync counted one clk edge twice. The row change no longer reaches wlr (C6). Every co-simulation desync after reset release is counted from the load run's log, and those whose undone step holds a rising clk edge fail the load.
-     - ``load.desyncs_at_clk`` (row cosim_sync), ``load.desyncs``, and the runs in Co-simulation desyncs and the row change
+     - The error came from the co-simulation: the sense output was right at every clk edge, and a desync counted one clk edge twice. The row change no longer reaches wlr (C6). Every co-simulation desync after reset release is counted from the load run's log, and those that can change the word fail the load (C11).
+     - ``load.cosim_faults`` (row cosim_sync, with the check of C11), ``load.desyncs``, and the runs in Co-simulation desyncs and the row change
    * - C10
      - The bias detector's pull-down beat its pull-ups by only about 1.2 at fs, 1.98 V, -40 C with the resistors high.
      - wlr held parked at a crossing
      - The detector has four l=20 pull-ups in series behind a small switch, and an nfet on rd_en holds pk low during the load.
      - the crossing fs_cold_1v98_high (Crossings), where the rails start within the row rail_start
+
+Review of the release
+---------------------
+
+The release that ended in SIGNOFF PASS on both configurations was read by one reviewer with the specification, the netlists, the benches and the datasheet, and checked by runs outside the project's benches: a clean-clone CI, loads that the benches did not make, and variants of readpath. The cases C13 to C17 of that review are not covered yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C11
+     - The load bench failed a desync that started within 2 ns of a mid-rail crossing of clk. On a word outside the bench's set at ss_cold, two desyncs began 1.7 ns after the crossings of clk edges 12 and 63, after the sequencer had taken both edges, and the word and the load time came out exactly right. The criterion held on the bench's two words only.
+     - cosim_sync passes or fails by the word, not by what happened
+     - The load bench checks what can change the word: the sequencer's row and column after every analog clk edge and done after exactly the 64th, a clk edge taken inside an undone interval, and each stored bit against dout at its edge. Every other desync is counted and reported as harmless (Co-simulation desyncs and the row change).
+     - ``load.cosim_faults`` (rows cosim_sync at words 0 and 1 at every corner, cosim_sync_programmed at word 2 at tt), ``load.desyncs``, ``load.desyncs_harmless``, and a load at tt with ``set xtrtol=7`` that gives 20 faults and a wrong word
+   * - C12
+     - supply_current was judged on the checkerboard (9.75 uA at tt). With every data cell programmed a load at tt drew 14.04 uA, 6% under the 15 uA limit, because all five columns shared the selectline and the three unselected cells of the read row conducted into the park diode for the whole load. About 2.2 uA a programmed cell would have crossed the limit.
+     - the specification's supply limit held only for average words
+     - Each data column has its own selectline, on only while the column is read, so only the selected cell and the reference cell conduct, and a quarter of the timing bias holds the park of the unselected bitlines. The word with every data cell programmed draws 8.49 uA at tt, and programmed_current is bounded below the largest programmed current at which that word still meets 15 uA (Supply current of the parked columns).
+     - ``load.supply_avg_ua`` at words 0, 1 and 2 at tt (row supply_current), ``load.bit_errors`` at word 2 (row load_programmed), ``cellstate.iprog_ua`` (row programmed_current)
 
 Found in the project's own review
 ---------------------------------

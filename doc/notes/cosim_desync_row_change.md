@@ -17,4 +17,16 @@ In the xtrtol=7 run the sense output was right at every rising edge of clk aroun
 
 The forced trtol=1 stays. Even so, the CI run of the ten loads on the drawn read core printed desyncs at ss_cold and sf_cold: one in each of those four loads at 3.007 us, 0.8 ns after reset release, and three more at sf_cold at 11.13, 24.73 and 34.62 us. The later three fall 0.73 to 0.93 of the way through a bit, during evaluate, where dout changes and no clk edge is near. Every one of these ten loads read its word with no error.
 
-The sequencer's registers change only on a rising edge of clk, and each desync message gives the analog time and the time that the sequencer had reached. A desync whose interval holds no rising clk edge cannot change the sequencer's state, and can only move an output that follows reset or dout by that interval. The load bench therefore lists the 64 rising edges of clk, benches/desync.py counts every desync after reset release (`load.desyncs`) and those whose interval, widened by 2 ns for the bridges, holds a rising edge (`load.desyncs_at_clk`), and the row cosim_sync holds the second at zero.
+## What a desync can change
+
+The sequencer's registers change only on a rising edge of clk, and each desync message gives the analog time that ngspice returns to and the time that the sequencer had reached. A first criterion failed the load on any desync whose interval, widened by 2 ns for the bridges, held the mid-rail crossing of a rising clk edge. It passed or failed by the word rather than by what happened: in a load at ss_cold on a word outside the bench's set, two desyncs began 1.7 ns after the mid-rail crossings of clk edges 12 and 63, after the sequencer had already taken both edges, and the word and the load time came out exactly right.
+
+The load bench (benches/cosim.py) now fails only on what can change the loaded word:
+
+- an edge counted twice or missed: after every analog clk edge the sequencer's row and column must show that edge's count, and done must rise after exactly the 64th,
+- a clk edge taken inside an undone interval: the sequencer takes an edge one bridge delay (1 ns) after the first accepted time point at or above the bridge's upper threshold (0.55 vccd), and such an event inside the interval, widened by the step that crossed the threshold, is a fault,
+- a stored bit that differs from dout at its own clk edge.
+
+Every desync after reset release is counted (`load.desyncs`), those with none of these are reported as harmless (`load.desyncs_harmless`), and the faults are the row cosim_sync (`load.cosim_faults`), on all three words of the bench.
+
+A load at tt on the checkerboard with `set xtrtol=7`, from the deck that the load bench wrote for the circuit with a selectline for each column (extracted core), read 0xA5A5A7A5A5EDA5E5 against 0xA5A5A5A5A5A5A5A5: bits 6, 19, 22 and 41 read 1. It printed 21 desyncs after reset release, 20 of which ended exactly at a clk edge the sequencer had taken, and the check gave 20 faults. The count stayed right at every edge, and every stored bit matched dout at its edge, so the wrong bits were already wrong in the sense output. Bits 6, 19 and 22 were read right after a desynced edge and bit 41 one period after the desync at edge 40, so an edge taken on an undone timeline disturbs the analog read that follows it, not only the count. The same load with the forced trtol=1 printed no desync and read the word right.

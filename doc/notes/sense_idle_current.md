@@ -21,4 +21,4 @@ An operating point with pre and done high, sae low and the stand-ins open (ff_ho
 | xpd1 | decision inverter, dec high | 7.8 nA |
 | all others | | 0.2 nA |
 
-xpo acts only after q has been written, so a longer channel there cuts most of the current without touching the decision. xpi drives only the gate of xpre. xpd1 sets the threshold of the decision inverter together with xnd1, so a change there would need the read-path bench again. In a copy of the schematic with xpo at l=0.25 the bench gave 15.9 nA at ff_hot, 23.6 nA at fs_hot and 0.053 nA at tt. With xpi at l=0.25 as well it gave 8.1 nA, 12.2 nA and 0.042 nA, and readpath at ss_cold (`--samples 0`) still read both shifted cells correctly. Neither change is made in cells/sense_amp.spice yet.
+xpo acts only after q has been written, so a longer channel there cuts most of the current without touching the decision. xpi drives only the gate of xpre. xpd1 sets the threshold of the decision inverter together with xnd1, so a change there would need the read-path bench again. In a copy of the schematic with xpo at l=0.25 the bench gave 15.9 nA at ff_hot, 23.6 nA at fs_hot and 0.053 nA at tt. With xpi at l=0.25 as well it gave 8.1 nA, 12.2 nA and 0.042 nA, and readpath at ss_cold (`--samples 0`) still read both shifted cells correctly. cells/sense_amp.spice and the drawn cell now carry both at l=0.25, and xpd1 is unchanged.
