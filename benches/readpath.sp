@@ -8,13 +8,27 @@ readpath, one data column against the reference column, with the phases of its o
 
 vdda vdda 0 {vdd}
 
-* timing unit, held in reset with its bias running, for vbn
-vtrst trst 0 {vdd}
-rtdone tdone 0 1k
-xtiming trst tdone tpre_o tsae_o tclk vbn vdda 0 timing_unit
-ctpre tpre_o 0 20f
-ctsae tsae_o 0 20f
-ctclk tclk 0 5f
+* timing-unit bias stand-in
+* the unit is held in reset and only supplies vbn, so its bias branch stands in for it as it sits in
+* reset: the closed top switch, the ten resistor segments, the diode, the decoupling gate, the gates of
+* both stage sources and the open park device, with 14 ff for the extracted wiring of vbn
+xbias_switch rtop 0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias_res0 rtop bias1 0 sky130_fd_pr__res_xhigh_po_0p35 l=66
+xbias_res1 bias1 bias2 0 sky130_fd_pr__res_xhigh_po_0p35 l=66
+xbias_res2 bias2 bias3 0 sky130_fd_pr__res_xhigh_po_0p35 l=66
+xbias_res3 bias3 bias4 0 sky130_fd_pr__res_xhigh_po_0p35 l=66
+xbias_res4 bias4 bias5 0 sky130_fd_pr__res_xhigh_po_0p35 l=66
+xbias_res5 bias5 bias6 0 sky130_fd_pr__res_xhigh_po_0p35 l=66
+xbias_res6 bias6 bias7 0 sky130_fd_pr__res_xhigh_po_0p35 l=66
+xbias_res7 bias7 bias8 0 sky130_fd_pr__res_xhigh_po_0p35 l=66
+xbias_res8 bias8 bias9 0 sky130_fd_pr__res_xhigh_po_0p35 l=66
+xbias_res9 bias9 vbn 0 sky130_fd_pr__res_xhigh_po_0p35 l=66
+xbias_diode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_decap 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_source1 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xbias_source2 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xbias_park vbn 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cvbn vbn 0 14f
 
 * sequence: row 3 from rd_en, so the shifted virgin cell is the first read, while the reference branch
 * starts from off (cycle 0). the data column is selected before rd_en, as the sequencer holds its first
@@ -36,55 +50,31 @@ vsae sae_s 0 pulse(0 {vdd} {ton+tpre_d+tgap_d} {edge} {edge} {tsae_d-edge} {tper
 rsae sae_s sae 1k
 
 * the row drivers, with every row but 3 and 12 deselected
+* benches/readpath.py merges the fourteen idle rows of the row drivers and of each column into one,
+* which holds only while every idle row select is on ground and every idle wordline on wlidle
 vrden rden_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd})
 rrden rden_s rden 1k
 xrows 0 0 0 row3 0 0 0 0 0 0 0 0 row12 0 0 0 rden pre vbn
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda 0 row_drivers
++ wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle sl vdda 0 row_drivers_merged
 
 * the data column, its reference, and the column read before it
-xdata bl0 sl0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
-xref blr slr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
-xnext bl1 sl1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
+xdata bl0 sl0 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
+xref blr slr wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
+xnext bl1 sl1 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
 
 * the two other columns of the mux as one programmed column, so the shared park level sits high
-xother blo sl2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column
+xother blo sl2 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
 xmux c0 c1 0 0 rden sl vbn bl0 bl1 blo blo blr sl0 sl1 sl2 sl3 slr sin sref vdda 0 column_mux
 xsense sin sref pre sae 0 dout vdda 0 sense_amp
 
 * stored state: the targets on rows 3 and 12, a programmed neighbour on row 3, and every other data
-* cell programmed so that it leaks most
+* cell programmed so that it leaks most. row 0 of each merged column stands for all fourteen idle rows
 .ic v(xdata.fg0)={vdd + fg_prog} v(xref.fg0)={vdd + fg_ref} v(xnext.fg0)={vdd + fg_virgin}
 .ic v(xother.fg0)={vdd + fg_prog}
-.ic v(xdata.fg1)={vdd + fg_prog} v(xref.fg1)={vdd + fg_ref} v(xnext.fg1)={vdd + fg_virgin}
-.ic v(xother.fg1)={vdd + fg_prog}
-.ic v(xdata.fg2)={vdd + fg_prog} v(xref.fg2)={vdd + fg_ref} v(xnext.fg2)={vdd + fg_virgin}
-.ic v(xother.fg2)={vdd + fg_prog}
 .ic v(xdata.fg3)={vdd + fg_virgin_shift} v(xref.fg3)={vdd + fg_ref} v(xnext.fg3)={vdd + fg_prog}
 .ic v(xother.fg3)={vdd + fg_prog}
-.ic v(xdata.fg4)={vdd + fg_prog} v(xref.fg4)={vdd + fg_ref} v(xnext.fg4)={vdd + fg_virgin}
-.ic v(xother.fg4)={vdd + fg_prog}
-.ic v(xdata.fg5)={vdd + fg_prog} v(xref.fg5)={vdd + fg_ref} v(xnext.fg5)={vdd + fg_virgin}
-.ic v(xother.fg5)={vdd + fg_prog}
-.ic v(xdata.fg6)={vdd + fg_prog} v(xref.fg6)={vdd + fg_ref} v(xnext.fg6)={vdd + fg_virgin}
-.ic v(xother.fg6)={vdd + fg_prog}
-.ic v(xdata.fg7)={vdd + fg_prog} v(xref.fg7)={vdd + fg_ref} v(xnext.fg7)={vdd + fg_virgin}
-.ic v(xother.fg7)={vdd + fg_prog}
-.ic v(xdata.fg8)={vdd + fg_prog} v(xref.fg8)={vdd + fg_ref} v(xnext.fg8)={vdd + fg_virgin}
-.ic v(xother.fg8)={vdd + fg_prog}
-.ic v(xdata.fg9)={vdd + fg_prog} v(xref.fg9)={vdd + fg_ref} v(xnext.fg9)={vdd + fg_virgin}
-.ic v(xother.fg9)={vdd + fg_prog}
-.ic v(xdata.fg10)={vdd + fg_prog} v(xref.fg10)={vdd + fg_ref} v(xnext.fg10)={vdd + fg_virgin}
-.ic v(xother.fg10)={vdd + fg_prog}
-.ic v(xdata.fg11)={vdd + fg_prog} v(xref.fg11)={vdd + fg_ref} v(xnext.fg11)={vdd + fg_virgin}
-.ic v(xother.fg11)={vdd + fg_prog}
 .ic v(xdata.fg12)={vdd + fg_prog_shift} v(xref.fg12)={vdd + fg_ref} v(xnext.fg12)={vdd + fg_virgin}
 .ic v(xother.fg12)={vdd + fg_prog}
-.ic v(xdata.fg13)={vdd + fg_prog} v(xref.fg13)={vdd + fg_ref} v(xnext.fg13)={vdd + fg_virgin}
-.ic v(xother.fg13)={vdd + fg_prog}
-.ic v(xdata.fg14)={vdd + fg_prog} v(xref.fg14)={vdd + fg_ref} v(xnext.fg14)={vdd + fg_virgin}
-.ic v(xother.fg14)={vdd + fg_prog}
-.ic v(xdata.fg15)={vdd + fg_prog} v(xref.fg15)={vdd + fg_ref} v(xnext.fg15)={vdd + fg_virgin}
-.ic v(xother.fg15)={vdd + fg_prog}
 
 .control
 save v(vdda) v(sin) v(dout)
