@@ -22,6 +22,13 @@ rtemp ntemp 0 1meg
 vrsheet nrsheet 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
 rrsheet nrsheet 0 1meg
 
+* end of the run at the second rise of clk
+* autostop ends the transient once this measure has its crossing, from the same samples that give tc2
+* below, so the run cannot stop before the cycle that is measured is complete. the samples up to the
+* stop are those of the whole window
+.option autostop
+.meas tran clk_second when v(tclk)={vdd/2} rise=2
+
 .control
 save v(vdda) v(tpre_o) v(tsae_o) v(tclk) v(ntemp) v(nrsheet)
 
