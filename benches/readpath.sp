@@ -97,15 +97,27 @@ echo "wrong_reads = $&wrong_reads"
 * settling of sin after each column select, to 5 mV of its level when evaluate starts. the end of
 * evaluate is no reference: once dout has resolved, the decision pulls sin by up to 7 mV (ff_hot)
 let settle_slack_ns = 1e9
+let sample = vector(length(time))
 * the column changes ts after pre rises, and the precharge left is counted from its end
+* the step grows to 20 ns while sin settles, so the last exit from the band is interpolated between the
+* last sample outside it and the next. taken at the sample itself, the slack read 14 ns high at ff_hot
 foreach tcycle $&t4 $&t6
   let tsel = $tcycle + ts
   let tref = $tcycle + tpre_d + tgap_d
   meas tran sin_ref find v(sin) at=$&tref
-  let outside = (abs(v(sin) - sin_ref) gt 5m) and (time ge tsel) and (time le tref)
-  let last = vecmax(time * outside)
-  if last < tsel
-    let last = tsel
+  let excess = abs(v(sin) - sin_ref) - 5m
+  let outside = (excess gt 0) and (time ge tsel) and (time le tref)
+  let index = vecmax(sample * outside)
+  let last = tsel
+  if outside[index] > 0
+    let following = index + 1
+    let tnext = time[following]
+    let enext = excess[following]
+    if tnext > tref
+      let tnext = tref
+      let enext = -5m
+    end
+    let last = time[index] + (tnext - time[index])*excess[index]/(excess[index] - enext)
   end
   let slack = ($tcycle + tpre_d - last)*1e9
   if slack < settle_slack_ns
