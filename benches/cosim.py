@@ -21,10 +21,10 @@ import numpy
 EDGES = 64
 ROWS = 16
 COLUMNS = 4
-# the sequencer's input bridges in benches/sequencer.inc, and the bridges' default delay
+# the sequencer's input bridges in benches/sequencer.inc
 LOW = 0.45
 HIGH = 0.55
-DELAY = 1e-9
+DELAY = 1e-12
 # the sequencer's outputs settle within their 2 ns ramps and a bridge delay of the edge
 SETTLED = 20e-9
 MESSAGE = "XSPICE time is behind vtime"

@@ -19,7 +19,7 @@ STORED_STATE = ROOT / "tests/cases/stored_state.inc"
 TRACE = "sequencer_trace.txt"
 ALL = (1 << 64) - 1
 WORDS = {0: model.CHECKERBOARD, 1: ALL ^ model.CHECKERBOARD, 2: ALL}
-FIGURES = ["trel", "start_us", "load_time_us", "supply_avg_ua", "vccd_avg_ua", "standby_na",
+FIGURES = ["trel", "start_us", "load_time_us", "select_lag_ns", "supply_avg_ua", "vccd_avg_ua", "standby_na",
            "vccd_standby_na", "energy_pj", "vdda_energy_pj", "standby_late_na", "standby_drift_na",
            "edges_after_done", "word_before_done", "bit_errors"]
 # a load takes 4 to 15 minutes of one core, so a user who runs it by hand is told where it stands

@@ -57,6 +57,13 @@ let start_us = (tsae - trel)*1e6
 let load_time_us = (tdone - trel)*1e6
 print start_us load_time_us
 
+* the array's column select after the first rise of pre, the lag that readpath and the wordline
+* bench give their row and column changes
+meas tran first_pre when v(xmacro.pre)=$&half rise=1 td=$&trel
+meas tran first_select when v(xmacro.col1)=$&half rise=1 td=$&trel
+let select_lag_ns = (first_select - first_pre)*1e9
+print select_lag_ns
+
 meas tran iload avg i(vdda) from=$&trel to=$&tdone
 meas tran iload_vccd avg i(vccd) from=$&trel to=$&tdone
 let supply_avg_ua = -iload*1e6

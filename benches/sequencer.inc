@@ -19,10 +19,14 @@
 
 * inputs
 * a level between in_low and in_high reaches d_cosim as unknown, which
-* Verilator ignores, so the band acts as hysteresis
+* Verilator ignores, so the band acts as hysteresis. an edge is passed on
+* 1 ps after the time point that crosses the band. with the default 1 ns the
+* step that reached the sequencer's event ran into the analog edges that pre
+* starts, and ngspice rejected it after the sequencer had taken the edge
 asequencer_inputs [%vd(dout vssa) %vd(reset vssa) %vd(clk vssa)]
 + [dout_d reset_d clk_d] sequencer_adc
-.model sequencer_adc adc_bridge (in_low={0.45*vccd} in_high={0.55*vccd})
+.model sequencer_adc adc_bridge (in_low={0.45*vccd} in_high={0.55*vccd}
++ rise_delay=1p fall_delay=1p)
 
 * logic
 asequencer [dout_d reset_d clk_d]

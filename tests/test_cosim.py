@@ -120,3 +120,10 @@ def test_trace_file_round_trip(tmp_path):
     path = tmp_path / "trace.txt"
     numpy.savetxt(path, numpy.column_stack([data["time"]] + [data[name] for name in cosim.TRACE]))
     assert cosim.check(log([]), cosim.read_trace(path), VCCD, RELEASE, WORD)["faults"] == []
+
+
+def test_thresholds_and_delay_are_those_of_the_bridges():
+    text = (Path(__file__).resolve().parents[1] / "benches/sequencer.inc").read_text().replace("\n+", " ")
+    bridge = next(line for line in text.splitlines() if line.startswith(".model sequencer_adc adc_bridge"))
+    assert f"in_low={{{cosim.LOW}*vccd}}" in bridge and f"in_high={{{cosim.HIGH}*vccd}}" in bridge
+    assert "rise_delay=1p" in bridge and "fall_delay=1p" in bridge and cosim.DELAY == 1e-12
