@@ -5,9 +5,9 @@ prints the analog time it returns to and the time the sequencer had reached, and
 did in between was done on a timeline that the analog side then undid. The sequencer's registers change
 only on a rising clk edge, which its input bridge passes on one bridge delay after the first accepted time
 point at or above its upper threshold. A desync whose undone interval holds no such event leaves the
-count and the stored bits as they were, and is counted but harmless: in a load at ss_cold on a word
-outside the bench's set, two desyncs began 1.7 ns after the mid-rail crossings of clk edges 12 and 63,
-after the sequencer had already taken both edges, and the word and the load time came out exactly right.
+count and the stored bits as they were, and is counted but harmless. With the bridges' default 1 ns
+delay, the loads of this bench at ss_cold and sf_cold each printed one desync 0.7 ns after reset release,
+where no clk edge is near, and read their words right.
 
 Three things can change the word, and each is a fault here: an edge that the sequencer counted twice or
 missed (its row and column after every analog edge, and done after exactly the 64th), a clk edge taken

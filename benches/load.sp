@@ -37,7 +37,7 @@ xmacro reset clk dout row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 ro
 .control
 save v(vdda) v(vccd) v(reset) v(done) v(after) v(wordsel) i(vdda) i(vccd) v(xmacro.pre) v(xmacro.sae) v(clk)
 + v(dout) v(rd_en) v(col0) v(col1) v(col2) v(col3) v(row0) v(row1) v(row2) v(row3) v(row4) v(row5) v(row6)
-+ v(row7) v(row8) v(row9) v(row10) v(row11) v(row12) v(row13) v(row14) v(row15)
++ v(row7) v(row8) v(row9) v(row10) v(row11) v(row12) v(row13) v(row14) v(row15) v(xmacro.col1)
 + v(word0) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8) v(word9) v(word10) v(word11)
 + v(word12) v(word13) v(word14) v(word15) v(word16) v(word17) v(word18) v(word19) v(word20) v(word21) v(word22)
 + v(word23) v(word24) v(word25) v(word26) v(word27) v(word28) v(word29) v(word30) v(word31) v(word32) v(word33)

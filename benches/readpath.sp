@@ -3,8 +3,9 @@ readpath, one data column against the reference column, with the phases of its o
 
 * the derated phases of the timing unit come from the first pass (benches/readpath.py)
 .param ton=0.5u edge=2n
-* the sequencer's row and column outputs follow the rise of pre by about 3 ns (load bench, tt)
-.param ts=3n
+* the array's row and column selects follow the rise of pre by 1 to 2 ns (select_lag_ns of the load
+* bench)
+.param ts=1.5n
 
 vdda vdda 0 {vdd}
 
@@ -82,7 +83,7 @@ let ton = 0.5u
 let tstop = ton + 7*tper_d + 50n
 tran 20n $&tstop
 let half = v(vdda)[0]/2
-let ts = 3n
+let ts = 1.5n
 * ts, as the .param above
 let t4 = ton + 4*tper_d
 let t6 = ton + 6*tper_d

@@ -5,10 +5,11 @@ row drivers switching rows under five columns of wordline load
 .param word=0
 
 * the rails start parked at vssa, as done leaves them, and the bias starts at tb. read enable and
-* the first row follow after exactly the minimum reset, then a row change every four bits, each
-* tlag after the rise of pre as the sequencer gives it. the measures below repeat these times,
-* so change both together
-.param tb=0.3u treset_min=3u bit=0.6u tpre=125n tlag=3n
+* the first row follow after exactly the minimum reset, then a row change every four bits. each row
+* source starts tlag after pre starts to rise, so the buffered row crosses mid-rail about 1.7 ns after
+* pre does, as the array's selects follow pre by 1 to 2 ns in the load bench (select_lag_ns). the measures
+* below repeat these times, so change both together
+.param tb=0.3u treset_min=3u bit=0.6u tpre=125n tlag=0
 .param ten={tb + treset_min} trow={4*bit}
 
 vdda vdda 0 {vdd}
@@ -94,7 +95,9 @@ vrow15 rowsource15 0 0
 rrow15 rowsource15 rowin15 1k
 xbuf_row15 rowin15 0 0 vccd vccd row15 sky130_fd_sc_hd__buf_2
 
-* row drivers with the four data columns and the reference column, bitlines on sense-input diodes
+* row drivers with the four data columns and the reference column, bitlines on sense-input diodes.
+* every column sits on the shared selectline, where the macro switches on only the read one, so each
+* row change here moves the channel charge of five read cells instead of two
 .subckt wordline_load row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre vbn vdda vssa
 xrow row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre vbn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda vssa row_drivers
 xcol0 bl0 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column

@@ -30,3 +30,7 @@ The load bench (benches/cosim.py) now fails only on what can change the loaded w
 Every desync after reset release is counted (`load.desyncs`), those with none of these are reported as harmless (`load.desyncs_harmless`), and the faults are the row cosim_sync (`load.cosim_faults`), on all three words of the bench.
 
 A load at tt on the checkerboard with `set xtrtol=7`, from the deck that the load bench wrote for the circuit with a selectline for each column (extracted core), read 0xA5A5A7A5A5EDA5E5 against 0xA5A5A5A5A5A5A5A5: bits 6, 19, 22 and 41 read 1. It printed 21 desyncs after reset release, 20 of which ended exactly at a clk edge the sequencer had taken, and the check gave 20 faults. The count stayed right at every edge, and every stored bit matched dout at its edge, so the wrong bits were already wrong in the sense output. Bits 6, 19 and 22 were read right after a desynced edge and bit 41 one period after the desync at edge 40, so an edge taken on an undone timeline disturbs the analog read that follows it, not only the count. The same load with the forced trtol=1 printed no desync and read the word right.
+
+## Bridge delay
+
+With the check above, the ten loads of the load bench at the five corners (circuit with a selectline for each column, extracted core, trtol=1) showed clk edges taken inside undone intervals at ss_cold on both words (edges 32 and 8) and at sf_cold on the inverse word (edges 1 and 54), although every word read right. In each case the undone interval ended exactly at the sequencer's event: the input bridge passed the clk edge on 1 ns after the time point that crossed its threshold, ngspice stepped straight to that event across the analog edges that the same rise of pre starts, and rejected the step after the sequencer had taken the edge. The input bridges now pass an edge on 1 ps after that time point, so the step that reaches the event is too short to be rejected. The eleven loads of the bench (both words at the five corners and every data cell programmed at tt) then printed no desync at all and read every word right, and the array's column select follows the rise of pre by 0.8 to 2.0 ns instead of about 3 ns. readpath and the wordline bench change their rows and columns with that lag, and the wordline rows came out the same with it (wlr step 3.21 mV at sf_cold, settling 104.7 ns at ff_hot).
