@@ -80,6 +80,8 @@ def main():
         return 1
 
     print(f"word = {word}")
+    print(f"vdda = {vdda:.6g}")
+    print(f"temperature_c = {temperature_c:.6g}")
     for name, value in shown.items():
         print(f"{name} = {value:.6g}")
     print(f"model_start_us = {predicted['start_us']:.6g}")

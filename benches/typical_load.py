@@ -31,12 +31,13 @@ def main():
             shown = len(lines)
     logs = sorted(out.glob("spec/load/*/command.log"))
     found = [line for line in logs[0].read_text().splitlines() if line.startswith(RESULT)] if logs else []
-    print((ROOT / "build/load.out").read_text(), end="")
-    for line in found:
-        print(line)
     if sim.returncode != 0 or not found:
+        print((ROOT / "build/load.out").read_text(), end="")
         print(f"load: signoff sim exited with {sim.returncode}; see build/load.out", file=sys.stderr)
         return sim.returncode or 1
+    print("load: the rows and figures that signoff sim printed are in build/load.out")
+    for line in found:
+        print(line)
     return 0
 
 
