@@ -19,6 +19,8 @@ CORNERS = ["slow", "fast"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # the corner report prints 4 decimals and the flow's metrics more
 AGREEMENT_NS = 1e-3
+LEAKAGE_SCRIPT = ROOT / "flow/leakage_tt.tcl"
+TYPICAL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 class FlowError(Exception):
@@ -82,6 +84,30 @@ def antenna_count(text):
     if not found:
         raise FlowError("the route log has no antenna check")
     return int(found[-1])
+
+
+def leakage_w(text):
+    """Total leakage of an OpenSTA power report, in watts."""
+    found = re.findall(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+100\.0%\s*$", text,
+                       re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"the power report has {len(found)} total rows, not one")
+    return float(found[0][2])
+
+
+def typical_leakage(work):
+    """Leakage of the routed netlist at tt by OpenSTA, from the flow's final netlist, SDC and SPEF."""
+    environment = dict(os.environ, RESULTS=str(work / "results" / PLATFORM / DESIGN / VARIANT),
+                       LIBERTY_TT=str(Path(os.environ.get("PDK_ROOT", "")) / TYPICAL_LIBRARY))
+    try:
+        result = subprocess.run(["sta", "-no_init", "-exit", str(LEAKAGE_SCRIPT)], capture_output=True,
+                                text=True, env=environment, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise FlowError(f"sta did not run: {error}") from None
+    (work / "leakage_tt.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
+        raise FlowError(f"sta failed on the power report, see {work / 'leakage_tt.log'}")
+    return leakage_w(result.stdout)
 
 
 def figures(work):
@@ -148,6 +174,7 @@ def main(argv=None):
         if not options.reports_only:
             run_flow(options.work)
         values = figures(options.work)
+        values["leakage_tt_nw"] = typical_leakage(options.work) * 1e9
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

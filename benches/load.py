@@ -69,8 +69,7 @@ def main():
             transistors = None
         else:
             text = decks.deck(LOAD, settings["header"], settings["netlist"], folder, params={"word": word})
-            started = time.monotonic()
-            log = simulate_with_progress(text, folder, started)
+            log = simulate_with_progress(text, folder)
             transistors = decks.figures(log, FIGURES)
             loaded = loaded_word(log)
             found = cosim.check(log, cosim.read_trace(folder / TRACE), vccd, transistors["trel"], loaded)
@@ -107,8 +106,9 @@ def main():
     return 0
 
 
-def simulate_with_progress(text, folder, started):
+def simulate_with_progress(text, folder):
     """decks.simulate, with a line on standard error every minute while ngspice runs."""
+    started = time.monotonic()
     stop = threading.Event()
 
     def report():

@@ -199,3 +199,25 @@ def test_unset_flow_home_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     assert flow.main(["--work", str(tmp_path / "work")]) == 1
     assert "FLOW_HOME is not set" in capsys.readouterr().err
+
+
+POWER = """Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           2.971776e-05 4.798140e-07 8.689897e-10 3.019844e-05  59.4%
+Combinational        8.585803e-07 1.205260e-06 1.215322e-09 2.065056e-06   4.1%
+------------------------------------------------------------------------
+Total                3.924992e-05 1.161209e-05 2.172627e-09 5.086418e-05 100.0%
+                            77.2%        22.8%         0.0%
+"""
+
+
+def test_leakage_known_answer():
+    assert flow.leakage_w(POWER) == pytest.approx(2.172627e-09)
+
+
+def test_leakage_missing_or_garbled_fails():
+    with pytest.raises(flow.FlowError, match="0 total rows"):
+        flow.leakage_w(POWER.replace("Total ", "Sum "))
+    with pytest.raises(flow.FlowError, match="0 total rows"):
+        flow.leakage_w(POWER.replace("2.172627e-09", "n/a"))

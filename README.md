@@ -2,7 +2,9 @@
 
 maaload is a self-timed OTP trim loader for the 1.8 V domain of a SKY130 power-management chip. At power-up it reads a 64-bit calibration word from single-poly PMOS OTP cells and hands it to the chip's reference, oscillator and current-limit trims, with no clock from outside. Each bit compares the selected cell with the reference cell of its row, whose floating gate sits midway between the programmed and virgin states. A timing unit of its own, an SR latch closed through two current-starved delay stages, gives each bit one precharge and one evaluate phase and stops after bit 63.
 
-This release adds the real-number model of the macro, the sequencer's own testbench and its OpenROAD flow, and the datasheet (doc/datasheet.rst). The model is SystemVerilog around the sequencer's RTL. Its timing unit and its cells follow equations whose parameters come from block runs at the same corner, and at every corner its load time is within 3.5% of the transistors'. The sense amplifier, the timing unit and the OTP column are drawn by short Magic scripts with the kit's device generators, clean in Magic's and KLayout's DRC and matched by netgen, and every whole-circuit row is judged on their extracted netlists. The other blocks are hand-written SPICE subcircuits on the kit's devices, and the sequencer is SystemVerilog that runs inside ngspice through d_cosim and Verilator. The row drivers share one wordline node that sits on a coarse rail for the whole precharge and on the read-level rail for the whole evaluate, so a row change never reaches the read level, and the timing unit's latch pulses last until their stage has recovered, so no simulator step can lose them.
+This release reads every data cell through a selectline of its own column and judges the macro on one whole-circuit bench. Each data column's selectline is switched with its select, so only the selected cell and the reference cell conduct, and the word with every data cell programmed draws 8.50 uA at tt where it drew 14.04 uA, against the specification's 15 uA. The load bench loads the checkerboard, its inverse and the all-programmed word, and at each corner and word it also makes the real-number model's block runs and runs the model, so that the model is compared with the very load that the whole-circuit rows judge. Its co-simulation check fails on what can change the loaded word (an edge counted twice or missed, an edge taken on an undone timeline, a stored bit unlike dout at its edge) and reports every other desync. The read-path bench reads with stand-ins of the idle parts that move its nodes by less than 0.06 mV, and costs under half of what it did.
+
+The macro is SPICE on the kit's devices. The sense amplifier, the timing unit and the OTP column are drawn by short Magic scripts with the kit's device generators, clean in Magic's and KLayout's DRC and matched by netgen, and every whole-circuit row is judged on their extracted netlists. The sequencer is SystemVerilog that runs inside ngspice through d_cosim and Verilator, and its model, its own testbench, its OpenROAD flow and the datasheet (doc/datasheet.rst) are described there. The row drivers share one wordline node that sits on a coarse rail for the whole precharge and on the read-level rail for the whole evaluate, so a row change never reaches the read level, and the timing unit's latch pulses last until their stage has recovered, so no simulator step can lose them.
 
 ## Block diagram
 
@@ -15,20 +17,21 @@ This release adds the real-number model of the macro, the sequencer's own testbe
   │ starved dly │  pre, sae               │ output register  │
   └─────────────┘───────────┐             └──────────────────┘
         │ vbn, pre          v                  ^ dout   │ row[15:0] col[3:0] rd_en
-        │            ┌───────────┐ sin, sref ┌────────────┐ bl[3:0], blr ┌────────────────┐
-        │            │ sense_amp │<──────────│ column_mux │<─────────────│ otp_column x5  │
-        │            └───────────┘           └────────────┘              │ 4 data, 1 ref  │
-        │                         ┌──────────────────┐  wl[15:0], sl     │                │
-        └────────────────────────>│ row_drivers      │──────────────────>│                │
-                                  │ wlx on wlc / wlr │                   └────────────────┘
-                                  └──────────────────┘
+        │            ┌───────────┐ sin, sref ┌────────────┐ bl[3:0], blr  ┌────────────────┐
+        │            │ sense_amp │<──────────│ column_mux │<──────────────│ otp_column x5  │
+        │            └───────────┘           │            │──────────────>│ 4 data, 1 ref  │
+        │                                    └────────────┘ sl[3:0], slr  │                │
+        │                         ┌──────────────────┐  ^ sl              │                │
+        └────────────────────────>│ row_drivers      │──┘  wl[15:0]      │                │
+                                  │ wlx on wlc / wlr │──────────────────>│                │
+                                  └──────────────────┘                   └────────────────┘
 ```
 
 | block | file | drawn by | contents |
 |---|---|---|---|
 | otp_column | cells/otp_column.spice | layout/otp_column.tcl | one bit cell (access, floating-gate and coupling pfets) stepped sixteen times on one bitline, with a dummy row at each end; the same drawn column serves as the four data columns and the reference column |
-| row_drivers | cells/row_drivers.spice | | 16 wordline drivers on one shared node wlx, the read-level rail wlr and the coarse rail wlc with sinks kicked by the dump, the selectline switch, the bias detector |
-| column_mux | cells/column_mux.spice | | 4:1 transmission gates, bitline parking, an always-on twin on the reference bitline, sense inputs parked while rd_en is low |
+| row_drivers | cells/row_drivers.spice | | 16 wordline drivers on one shared node wlx, the read-level rail wlr and the coarse rail wlc with sinks kicked by the dump, the shared selectline switch, the bias detector |
+| column_mux | cells/column_mux.spice | | 4:1 transmission gates, a selectline switch for each data column, always-on twins of both for the reference column, unselected bitlines parked on a node held by a quarter of the timing bias, sense inputs parked while rd_en is low |
 | sense_amp | cells/sense_amp.spice | layout/sense_amp.tcl | current-mirror comparator with precharge, enable and an output node parked by done; mirror pairs interdigitated with dummies |
 | timing_unit | cells/timing_unit.spice | layout/timing_unit.tcl | SR latch, two current-starved delay stages whose outputs are the latch pulses, res_xhigh_po bias, stop on done |
 | maaload | cells/maaload.spice | | the level above, with the kit's sky130_fd_sc_hd__buf_2 cells on vccd between the sequencer and the array |
@@ -110,14 +113,14 @@ signoff, the sign-off command installed on this machine, is a tool the project n
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer library and the drawn cells and runs one whole-circuit load at tt, printing the loaded word, the load time and the supply currents |
+| `make` | builds the sequencer library and the drawn cells and runs one whole-circuit load of the checkerboard at tt (4 to 15 minutes of one core), with a line each minute while it runs, and ends with the loaded word beside the stored one, the load time and the supply currents |
 | `make layout` | draws sense_amp, timing_unit and otp_column with Magic into build/gds/ |
-| `make pictures` | writes the pictures of the drawn cells in doc/layout/ from their GDS |
+| `make pictures` | writes the pictures of the drawn cells in doc/layout/ from their GDS, with `klayout -zz` (KLayout on PATH, nothing else) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst |
 | `make cases` | characterises the stored state and writes tests/cases/ |
-| `make model` | builds the real-number model with the model bench's top (Verilator) |
-| `make model-args` | writes the model's parameters at tt from the model bench's block runs to tests/cases/model_typical.args |
-| `make model-sweep` | runs the model over supply and temperature at tt and writes doc/model_sweep.csv and doc/model_sweep.png (needs matplotlib) |
+| `make model` | builds the real-number model with its testbench top (Verilator) |
+| `make model-args` | writes the model's parameters at tt from the load bench's block runs to tests/cases/model_typical.args |
+| `make model-sweep` | runs the model over supply and temperature at tt and writes doc/model_sweep.csv and doc/model_sweep.png. It plots with matplotlib in /usr/bin/python3, which Debian's python3-matplotlib provides: `apt-get install python3-matplotlib` first |
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run` on signoff/read_core.toml and signoff/maaload.toml, and prints signoff/pending |
 
 `make test` is what CI runs (.ci/run).
@@ -130,7 +133,7 @@ signoff, the sign-off command installed on this machine, is a tool the project n
 | layout/ | one Magic script per drawn cell, and the make rules that run them |
 | rtl/ | the sequencer, its d_cosim wrapper, the real-number model and their build |
 | flow/ | the sequencer's OpenROAD design configuration, its SDC and the hook that reports slack at each corner |
-| benches/ | ngspice testbenches, each printing `name = value`, the two-pass read-path bench, the load bench's desync count, the model bench and its sweep, the logic and flow benches, and the generator of the datasheet's characteristics |
+| benches/ | ngspice testbenches, each printing `name = value`; the load bench with the model's block runs and its co-simulation check, the two-pass read-path bench, the model sweep, the logic and flow benches, the module that assembles and runs their decks (decks.py), and the generator of the datasheet's characteristics |
 | sizing/ | gm/ID and delay tables from ngspice sweeps (`make sizing`), and the stored-state characterisation (`make cases`) |
 | crossings/ | the configuration and runner of the crossing runs |
 | tests/ | the project's own tests, the planted faults in tests/faults/, and in tests/cases/ the generated stored state, word patterns and the model's parameters at tt |
