@@ -63,7 +63,8 @@ xdata bl0 sl0 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle
 xref blr slr wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
 xnext bl1 sl1 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
 
-* the two other columns of the mux as one programmed column, never selected, for their load on the park and the wordlines
+* the two other columns of the mux as one programmed column, never selected, for their load on the
+* park and the wordlines
 xother blo sl2 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
 xmux c0 c1 0 0 rden sl vbn bl0 bl1 blo blo blr sl0 sl1 sl2 sl3 slr sin sref vdda 0 column_mux
 xsense sin sref pre sae 0 dout vdda 0 sense_amp

@@ -3,7 +3,7 @@ maaload
 
 maaload is a self-timed OTP trim loader for the 1.8 V domain of a SKY130 power-management chip. At power-up it reads a 64-bit calibration word from single-poly PMOS OTP cells and hands it on word[63:0] to the chip's reference, oscillator and current-limit trims within 80 us of reset release. It needs no clock from outside, so it can run before the bandgap and the RC oscillator that it trims.
 
-The array holds 16 rows of four data cells and one reference cell. A cell is a pfet_01v8 access device, a pfet_01v8 floating-gate device and a PMOS capacitor that couples the floating gate to the wordline. Each bit is read by comparing the selected cell with the reference cell of the same row, whose floating gate sits midway between the programmed and virgin states. Both cells see the same wordline, selectline and temperature, so the sense threshold follows the cells over process, supply and temperature. A selected wordline is pulled to a read-level rail wlr = vdda - V_R, where V_R is the source-gate voltage of a diode-connected pfet_01v8 of the floating-gate device's length, so the gate drive of a cell does not follow vdda and follows the PMOS threshold.
+The array holds 16 rows of four data cells and one reference cell. A cell is a pfet_01v8 access device, a pfet_01v8 floating-gate device and a PMOS capacitor that couples the floating gate to the wordline. Each bit is read by comparing the selected cell with the reference cell of the same row, whose floating gate sits midway between the programmed and virgin states. Both cells see the same wordline, the same selectline through matched switches, and the same temperature, so the sense threshold follows the cells over process, supply and temperature. A selected wordline is pulled to a read-level rail wlr = vdda - V_R, where V_R is the source-gate voltage of a diode-connected pfet_01v8 of the floating-gate device's length, so the gate drive of a cell does not follow vdda and follows the PMOS threshold.
 
 The clock comes from a timing unit of its own: an SR latch closed through two current-starved delay stages, after the self-clocked memory in Low Voltage, Low Power, Self-Clocked Single-Poly CMOS Compatible OTP Memory System (Vega-Castillo and Krautschneider, section 2.3). The stages are starved by a mirror fed from vdda through a res_xhigh_po resistor, so the bit period scales with the resistor and falls with supply. Each bit takes one cycle, precharge then evaluate. A sequencer in SystemVerilog counts the bits, decodes the row and column, stores each decision and raises done after bit 63. done stops the timing unit, opens its bias resistor and parks the array, and the macro then draws only leakage.
 
@@ -15,9 +15,9 @@ The clock comes from a timing unit of its own: an SR latch closed through two cu
    * - otp_column
      - 16 bit cells on one bitline with a dummy row at each end, used as the four data columns and the reference column (drawn)
    * - row_drivers
-     - 16 wordline drivers on one shared node, the read-level rail wlr, the coarse rail wlc, the selectline switch and the bias detector that parks both rails after done
+     - 16 wordline drivers on one shared node, the read-level rail wlr, the coarse rail wlc, the shared selectline switch and the bias detector that parks both rails after done
    * - column_mux
-     - 4:1 transmission gates, parking of the unselected bitlines, an always-on twin switch on the reference bitline
+     - 4:1 transmission gates, a selectline switch for each data column, always-on twins of both switches for the reference column, and parking of the unselected bitlines on a node held by a quarter of the timing bias
    * - sense_amp
      - current-mirror comparator with precharge, enable and an output node that done parks (drawn)
    * - timing_unit
@@ -25,7 +25,7 @@ The clock comes from a timing unit of its own: an SR latch closed through two cu
    * - sequencer
      - 6-bit bit counter, row and column decoder, 64-bit output register held at zero until done
 
-Figures on this page come from the CI sign-off run of commit 7adb7aa, called run 7adb7aa below, unless another run is named. In that run the sense amplifier, the timing unit and the OTP column are simulated from their drawn layouts with extracted capacitance, and the row drivers, the column mux and the kit's buffer cells from their schematics. A figure marked "extracted core" comes from a whole-circuit or array bench with that mix, and one marked "extracted" from a bench of drawn cells alone. The stored state of the cells is a bench model (see Known limits).
+Figures on this page come from the CI sign-off run of commit cbde696, called run cbde696 below, unless another run is named. In that run the sense amplifier, the timing unit and the OTP column are simulated from their drawn layouts with extracted capacitance, and the row drivers, the column mux and the kit's buffer cells from their schematics. A figure marked "extracted core" comes from a whole-circuit or array bench with that mix, and one marked "extracted" from a bench of drawn cells alone. The stored state of the cells is a bench model (see Known limits).
 
 Pins
 ----
@@ -84,7 +84,7 @@ The internal signals below appear in the timing diagram.
      - 1 where the selected cell's current exceeds the reference cell's (programmed). It holds from evaluate through the next precharge and is parked at 0 by done.
    * - rd_en
      - sequencer
-     - high from reset release to done. It switches the selectline to vdda and lets a wordline reach the read level.
+     - high from reset release to done. It switches the shared selectline to vdda and lets a wordline reach the read level.
    * - row[15:0], col[3:0]
      - sequencer
      - one-hot row and column of the bit being read. row is all zero while rd_en is low.
@@ -95,18 +95,18 @@ The internal signals below appear in the timing diagram.
 Operation
 ---------
 
-Reset is high at power-up. It holds the timing unit in precharge and the sequencer at bit 0 while the bias of the timing unit runs, so the read-level rails come up during reset. When reset falls, rd_en rises, the selectline switches to vdda and row 0 is selected. The timing unit then ends its first precharge and runs one cycle for each bit.
+Reset is high at power-up. It holds the timing unit in precharge and the sequencer at bit 0 while the bias of the timing unit runs, so the read-level rails come up during reset. When reset falls, rd_en rises, the shared selectline switches to vdda and reaches the reference column and column 0, and row 0 is selected. The timing unit then ends its first precharge and runs one cycle for each bit.
 
-During precharge (pre high) the sense amplifier's decision node is precharged, and the new row and column settle a few nanoseconds after pre rises. The sense inputs are never pulled to ground between bits, so a newly selected bitline only has to settle to the sense input's level. The shared wordline node sits on the coarse rail wlc for the whole precharge, so a row change dumps its charge there and not on wlr. During evaluate (sae high) the wordline node is on wlr, the selected cell and the reference cell of its row drive their bitlines, and the mirrored currents decide dout. The rising edge of pre (clk) stores dout in the output register and advances the bit counter. Bits are read column-fast, so a wordline changes once every four bits.
+During precharge (pre high) the sense amplifier's decision node is precharged, and the new row and column arrive 1 to 2 ns after pre rises. A data column's selectline is switched with its select, so only the selected cell and the reference cell conduct, and the unselected bitlines rest on a park node near the sense input's level. The sense inputs are never pulled to ground between bits, so a newly selected bitline only has to settle to the sense input's level. The shared wordline node sits on the coarse rail wlc for the whole precharge, so a row change dumps its charge there and not on wlr. During evaluate (sae high) the wordline node is on wlr, the selected cell and the reference cell of its row drive their bitlines, and the mirrored currents decide dout. The rising edge of pre (clk) stores dout in the output register and advances the bit counter. Bits are read column-fast, so a wordline changes once every four bits.
 
-The 64th rising edge of clk stores bit 63 and raises done. done parks the timing unit in precharge with every node at a rail, opens its bias resistor, drops rd_en (wordlines high, selectline parked), parks the sense output and both rails at vssa, and releases word[63:0] to the trims. A later reset clears the word to zero and starts a new load.
+The 64th rising edge of clk stores bit 63 and raises done. done parks the timing unit in precharge with every node at a rail, opens its bias resistor, drops rd_en (wordlines high, selectlines parked), parks the sense output and both rails at vssa, and releases word[63:0] to the trims. A later reset clears the word to zero and starts a new load.
 
-The diagram shows a load at tt with the phase lengths of the timing bench and the start and load time of the load bench (run 7adb7aa, tt). The timing unit has one period per bit, 0.595 us at tt, of which pre is high for 237 ns. Evaluate is the rest of the period, 359 ns, in which sae is high between two non-overlap gaps of 28 ns after pre falls and 45 ns before pre rises (edges of the timing bench in cycles 2 and 3, run 7adb7aa, tt, extracted).
+The diagram shows a load at tt with the phase lengths of the timing bench and the start and load time of the load bench (run cbde696, tt). The timing unit has one period per bit, 0.595 us at tt, of which pre is high for 237 ns. Evaluate is the rest of the period, 359 ns, in which sae is high between two non-overlap gaps of 28 ns after pre falls and 45 ns before pre rises (edges of the timing bench in cycles 2 and 3, run cbde696, tt, extracted).
 
 .. code-block:: text
 
                 reset         start       evaluate         precharge      evaluate              evaluate         done
-                3 us or more  0.31 us     bit 0, 359 ns    bit 1, 237 ns  bit 1                 bit 63           37.4 us
+                3 us or more  0.30 us     bit 0, 359 ns    bit 1, 237 ns  bit 1                 bit 63           37.5 us
                 |             |           |                |              |                     |                |
       reset     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________________________________________ ... _________________________________
       pre, clk  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________/‾‾‾‾‾‾‾‾‾‾‾\___________________ ... _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
@@ -127,27 +127,27 @@ The diagram shows a load at tt with the phase lengths of the timing bench and th
      - 3 us or more
      - requirement (see Reset)
    * - start, reset release to the first rise of sae
-     - 0.308 us
-     - load bench, run 7adb7aa, tt, checkerboard word, extracted core
+     - 0.298 us
+     - load bench, run cbde696, tt, checkerboard word, extracted core
    * - precharge, pre high
      - 237 ns
-     - timing bench, run 7adb7aa, tt, extracted
+     - timing bench, run cbde696, tt, extracted
    * - evaluate, pre low
      - 359 ns
-     - timing bench, run 7adb7aa, tt, extracted
+     - timing bench, run cbde696, tt, extracted
    * - bit period
      - 0.595 us
-     - timing bench, run 7adb7aa, tt, extracted
+     - timing bench, run cbde696, tt, extracted
    * - reset release to done
-     - 37.4 us
-     - load bench, run 7adb7aa, tt, extracted core
+     - 37.5 us
+     - load bench, run cbde696, tt, extracted core
 
-In the whole circuit the 64 rising edges of clk at tt are 0.560 to 0.596 us apart (load bench, run 7adb7aa, tt, checkerboard word, extracted core), a little shorter on average than the period of the timing unit alone. The period and both phases scale with the bias resistor, and the bit period runs from 0.468 us at ff_hot to 0.911 us at ss_cold (timing bench, run 7adb7aa, extracted).
+In the whole circuit the 64 rising edges of clk at tt are 0.569 to 0.596 us apart (load bench, run cbde696, tt, checkerboard word, extracted core, from the sequencer's trace), a little shorter on average than the period of the timing unit alone. The period and both phases scale with the bias resistor, and the bit period runs from 0.468 us at ff_hot to 0.911 us at ss_cold (timing bench, run cbde696, extracted).
 
 Reset
 -----
 
-Reset must be held high for at least 3 us, with vdda and vccd within their range. During reset the bias of the timing unit starts, the bias detector of the row drivers releases the two rails from vssa, where done left them, and both rails rise to their read level. The minimum width is set by the start of the read-level rail wlr, which the row rail_start measures from the moment vbn leaves 0 V until wlr stays within 5 mV of its read level. Its largest figure is 2.33 us at ss_cold (wordline bench, run 7adb7aa, ss_cold, extracted core), and when rd_en rises the coarse rail wlc is within 0.24 mV of wlr at every corner (wordline bench, run 7adb7aa, wlc_enable_mv, extracted core). ngspice leaves out the temperature coefficient of res_xhigh_po, and at the high resistor corner the kit's law gives R(-40 C)/R(25 C) = 1.18 (timing bench, run 7adb7aa, ss_cold, r_ratio). The bias current, and with it the start of the rail, is slower by that factor, which gives 2.75 us, inside the 3 us.
+Reset must be held high for at least 3 us, with vdda and vccd within their range. During reset the bias of the timing unit starts, the bias detector of the row drivers releases the two rails from vssa, where done left them, and both rails rise to their read level. The minimum width is set by the start of the read-level rail wlr, which the row rail_start measures from the moment vbn leaves 0 V until wlr stays within 5 mV of its read level. Its largest figure is 2.33 us at ss_cold (wordline bench, run cbde696, ss_cold, extracted core), and when rd_en rises the coarse rail wlc is within 0.24 mV of wlr at every corner (wordline bench, run cbde696, wlc_enable_mv, extracted core). ngspice leaves out the temperature coefficient of res_xhigh_po, and at the high resistor corner the kit's law gives R(-40 C)/R(25 C) = 1.18 (timing bench, run cbde696, ss_cold, r_ratio). The bias current, and with it the start of the rail, is slower by that factor, which gives 2.75 us, inside the 3 us.
 
 Every whole-circuit row is judged on a load that starts from the state that done leaves (bias off, both rails at vssa) and releases reset after exactly 3 us, with a 5 ns edge through 1 kOhm. A shorter reset has not been simulated.
 
@@ -196,34 +196,36 @@ The specification's rows hold over 1.5 to 1.98 V and -40 to 105 C, with the sens
      - low
      - leakiest cells, slow sense mirrors
 
-Each block's shortest bench was also run outside CI at the crossings of these ranges (slow and cold, fast and hot at low supply, passives against transistors) on commit b151f4c, whose cells run 7adb7aa keeps (its timing unit's layout labels two more inner nets). No block missed a row there (page Crossings).
+Each block's shortest bench was also run outside CI at the crossings of these ranges (slow and cold, fast and hot at low supply, passives against transistors) on commit b151f4c, whose cells run cbde696 keeps (its timing unit's layout labels two more inner nets). No block missed a row there (page Crossings).
 
 Electrical characteristics
 --------------------------
 
 .. include:: characteristics.rst
 
-The limits are the specification's, with the project's own rows from the design review (page Design review). A limit that names corners holds at those corners only. Note that the programmed cell current reaches 3.01 uA at fs_hot, above the 1 to 3 uA that holds at tt, and that the supply current reaches 14.8 uA at fs_hot, close to the 15 uA that holds at tt.
+The limits are the specification's, with the project's own rows from the design review (page Design review). A limit that names corners holds at those corners only. Note that the programmed cell current reaches 3.01 uA at fs_hot, above the 1 to 3 uA that holds at tt, and that the supply current reaches 10.6 uA at ff_hot, where the 15 uA of the specification does not apply.
 
-Run 7adb7aa met every row, and its verdict is SIGNOFF PASS for both the macro and the drawn read core. Every planted fault was caught. A bias resistor of half its segments made the precharge phase 87.6 ns at ff_hot against at least 125 ns, a reference mirror copied 1.36 times too wide moved the sense trip to 33 to 37% against at most 19%, the sequencer's terminal count one short gave 13 failures of the logic bench, and a missing contact in the sense amplifier failed LVS. In the drawn-cell configuration of the same run the three cells have no DRC violation and match their schematics (see Layout).
+Run cbde696 met every row, and its verdict is SIGNOFF PASS for both the macro and the drawn read core. Every planted fault was caught. A bias resistor of half its segments made the precharge phase 87.6 ns at ff_hot against at least 125 ns, a reference mirror copied 1.36 times too wide moved the sense trip to 33 to 37% against at most 19%, the sequencer's terminal count one short gave 13 failures of the logic bench, and a missing contact in the sense amplifier failed LVS. In the drawn-cell configuration of the same run the three cells have no DRC violation and match their schematics (see Layout).
 
 Read margin
 -----------
 
-The reference cell is the cell of the same row in a fifth column, the same drawn column as the data columns. Its floating-gate offset from vdda is the mean of the programmed and virgin offsets (-0.675 V between -0.902 V and -0.448 V, set at tt on the schematic column), so it reads midway between them. The offsets stay fixed at every corner. Because the reference cell shares the wordline, the selectline, the read-level rail and the temperature of the cell it is compared with, a change of supply, threshold or temperature moves both currents together. At tt the programmed cell reads 1.97 uA, the reference cell 0.694 uA and the virgin cell 0.179 uA, a ratio of 11.0 between programmed and virgin (cellstate, run 7adb7aa, tt, extracted core). The reference current stays at 0.626 uA or more at every corner against at least 0.2 uA, so the decision fits in the evaluate phase.
+The reference cell is the cell of the same row in a fifth column, the same drawn column as the data columns. Its floating-gate offset from vdda is the mean of the programmed and virgin offsets (-0.675 V between -0.902 V and -0.448 V, set at tt on the schematic column), so it reads midway between them. The offsets stay fixed at every corner. Because the reference cell shares the wordline, the shared selectline (through a twin of the data column's switch), the read-level rail and the temperature of the cell it is compared with, a change of supply, threshold or temperature moves both currents together. At tt the programmed cell reads 1.97 uA, the reference cell 0.694 uA and the virgin cell 0.179 uA, a ratio of 11.0 between programmed and virgin (cellstate, run cbde696, tt, extracted core). The reference current stays at 0.626 uA or more at every corner against at least 0.2 uA, so the decision fits in the evaluate phase.
 
-The margin is judged on shifted cells: programmed cells at half and virgin cells at twice their typical read current, with the floating-gate offsets found at tt and kept at every corner. At tt the shifted cells read 0.974 uA and 0.373 uA against the reference's 0.694 uA (cellstate, run 7adb7aa, tt, extracted core). Referred to the floating gate, the nearer shifted cell sits 44.5 mV from the reference at tt and 34.8 mV at sf_cold, against at least 16 mV (row gate_margin, extracted core).
+The margin is judged on shifted cells: programmed cells at half and virgin cells at twice their typical read current, with the floating-gate offsets found at tt and kept at every corner. At tt the shifted cells read 0.974 uA and 0.373 uA against the reference's 0.694 uA (cellstate, run cbde696, tt, extracted core). Referred to the floating gate, the nearer shifted cell sits 44.5 mV from the reference at tt and 34.8 mV at sf_cold, against at least 16 mV (row gate_margin, extracted core).
 
-The sense amplifier mirrors the cell current against the reference current onto a decision node precharged to vdda, so a programmed cell must exceed the reference by a small current to pull the node through the inverter's threshold within evaluate. Its trip sits 7% (sf_cold) to 13% (ff_hot and fs_hot) above equal currents (sensetrip, run 7adb7aa, extracted). The row sense_trip allows at most 19%, half the distance to the nearer shifted cell (38% above the reference), and leaves the other half for mismatch.
+The sense amplifier mirrors the cell current against the reference current onto a decision node precharged to vdda, so a programmed cell must exceed the reference by a small current to pull the node through the inverter's threshold within evaluate. Its trip sits 7% (sf_cold) to 13% (ff_hot and fs_hot) above equal currents (sensetrip, run cbde696, extracted). The row sense_trip allows at most 19%, half the distance to the nearer shifted cell (38% above the reference), and leaves the other half for mismatch.
 
-Mismatch is judged by the readpath bench, which reads one data column against the reference column through the row drivers, the column mux and the sense amplifier, with the worst neighbour pattern and with the phases of its own timing unit at the same corner and sample, shortened by the resistor's temperature law where that shortens them. It reads a shifted virgin cell as the first bit after rd_en, the same cell again after three periods of a programmed neighbour, and then a shifted programmed cell after a virgin neighbour. With 50 fixed-seed mismatch samples at each of the five corners it made no wrong read in 250 samples (row read_margin, run 7adb7aa, extracted core). The device areas that set the mismatch are 8 um2 for the floating-gate device, 32 um2 for each NMOS sense diode and mirror and 24.5 um2 for each PMOS reference mirror device. The NMOS sense devices run at 1.7 to 1.8 times the floating-gate device's gm/ID, to hold the sense input at 0.60 to 0.71 V, and are sized so that each one's mismatch, referred to the floating gate, is about 1.1 mV.
+Mismatch is judged by the readpath bench, which reads one data column against the reference column through the row drivers, the column mux and the sense amplifier, with the worst neighbour pattern and with the phases of its own timing unit at the same corner and sample, shortened by the resistor's temperature law where that shortens them. It reads a shifted virgin cell as the first bit after rd_en, with its column selected through reset as the sequencer holds it, the same cell again after three periods of a programmed neighbour, and then a shifted programmed cell after a virgin neighbour. Rows and columns change 1.5 ns after pre rises, as the array's selects follow pre in the load bench. The timing unit, the idle rows of the row drivers and of every column stand in as their bias branch and as merged rows, each of which moves sin, sref and wlr by less than 0.06 mV at ff_hot against the whole blocks (note Cost of a read-path sample). With 50 fixed-seed mismatch samples at each of the five corners it made no wrong read in 250 samples (row read_margin, run cbde696, extracted core). The device areas that set the mismatch are 8 um2 for the floating-gate device, 32 um2 for each NMOS sense diode and mirror and 24.5 um2 for each PMOS reference mirror device. The NMOS sense devices run at 1.7 to 1.8 times the floating-gate device's gm/ID, to hold the sense input at 0.60 to 0.71 V, and are sized so that each one's mismatch, referred to the floating gate, is about 1.1 mV.
 
 Supply and standby currents
 ---------------------------
 
-The supply current during the load is the average of the vdda current from reset release to done. It is 9.75 uA at tt against at most 15 uA there, and ranges from 6.92 uA at ss_cold to 14.8 uA at fs_hot (load bench, run 7adb7aa, extracted core). The timing unit alone, on its own bench, draws 1.92 uA at tt from a bias current of 0.265 uA (timing bench, run 7adb7aa, tt, extracted). The current of vccd is not measured, and the sequencer, which runs as Verilator code in the whole-circuit benches, draws none in simulation.
+The supply current during the load is the average of the vdda current from reset release to done. Only the selected cell and the reference cell of the read row conduct, because each data column's selectline is switched with its select, so the current follows the stored word. At tt it is 6.87 uA on the checkerboard and 6.88 uA on its inverse, and 8.50 uA with every data cell programmed, the word that draws the most, against at most 15 uA there. Over the corners it ranges from 4.58 uA at ss_cold to 10.6 uA at ff_hot (load bench, run cbde696, extracted core). The timing unit alone, on its own bench, draws 1.92 uA at tt from a bias current of 0.265 uA (timing bench, run cbde696, tt, extracted).
 
-The standby current is the average of the vdda current from 3 to 5 us after done. It is 2.29 nA at tt against at most 200 nA, 14.0 nA at ff_hot against the stretch limit of 1 uA, and 18.1 nA at fs_hot (load bench, run 7adb7aa, extracted core). From 5 to 5.9 us after done it has moved by at most 0.61 nA (row standby_settled, ff_hot), so every node has settled when it is taken. After done the bias resistor is open and vbn is at vssa, the selectline, both wordline rails and the sense inputs are parked at vssa, and the sense output node is held at vssa. Two milliseconds after done the sense output is at most 49 uV (senseidle, run 7adb7aa, sf_cold, extracted). Off pfets that leaked most at ff_hot are drawn at l=0.25.
+The kit buffers between the sequencer and the array draw 0.036 uA from vccd during a load of the checkerboard at tt and 0.14 uA at ff_hot. A bit then costs 7.29 pJ from both supplies at tt on the checkerboard (7.25 pJ of it from vdda), and 9.03 pJ with every data cell programmed. The aim of 5 pJ a bit is missed (Known limits). The sequencer runs as Verilator code in the whole-circuit benches and draws nothing there. Its own leakage at tt, by OpenSTA's power report of the routed netlist with the typical library and the flow's parasitics, is 2.17 nW, about 1.2 nA from vccd (flow bench, run cbde696, routed sequencer).
+
+The standby current is the average of the vdda current from 3 to 5 us after done. It is 2.38 nA at tt against at most 200 nA, 14.1 nA at ff_hot against the stretch limit of 1 uA, and 18.3 nA at fs_hot (load bench, run cbde696, extracted core). The kit buffers draw 0.20 nA from vccd in standby at tt and 12.3 nA at ff_hot. From 5 to 5.9 us after done the vdda current has moved by at most 0.65 nA (row standby_settled, ss_cold), so every node has settled when it is taken. After done the bias resistor is open and vbn is at vssa, so the park of the unselected bitlines has no bias, the selectlines, both wordline rails and the sense inputs are parked at vssa, and the sense output node is held at vssa. Two milliseconds after done the sense output is at most 49 uV (senseidle, run cbde696, sf_cold, extracted). Off pfets that leaked most at ff_hot are drawn at l=0.25.
 
 Real-number model
 -----------------
@@ -232,16 +234,16 @@ The real-number model (maaload_model) is SystemVerilog around the sequencer's ow
 
 Each phase is a fixed logic delay plus the ramp of one delay stage, C (vdda - V_switch) / (r I_bias), where r is the stage's mirror ratio and I_bias = (vdda - V_GS) / (R s) is the bias current through the resistor R. The factor s is the resistor's R(T)/R(25 C), 1 unless a bench applies the kit's temperature law. The start and the precharge use the second stage and the evaluate the first, and the two non-overlap gaps are one fixed length. The model holds the timing unit in precharge under reset and after done, and also while the bias has no headroom or vccd is below 1.28 V, the lowest supply of the kit's sky130_fd_sc_hd timing libraries. A cell's read current is an EKV interpolation in the floating gate's source-gate voltage during the read, V_SG = k (vdda - wlr) - g x, where x is the cell's floating-gate offset. A bit reads 1 where the selected cell's current exceeds the trip ratio times the current of its row's reference cell.
 
-Every corner-dependent parameter of the model is a plusarg, and a missing one stops the simulation. The model bench runs, at each corner and through the same netlists as the transistor benches, a timing-unit deck for R, V_GS, the stage capacitances, switching levels and logic delays, the cell bench for k, g and the read-level drop and for the EKV law fitted through the five read currents, and the sense trip bench for the trip ratio. It then loads the checkerboard word on the model, and on the transistors at the same corner for the row model_load_time, which allows the model's load time to differ from the transistors' by at most 10% at every corner. In run 7adb7aa the model's load time was within 3.5% of the transistors' at every corner, the largest difference being at ff_hot (30.0 us against 29.0 us), and within 0.03% at ss_cold (58.33 us against 58.34 us). At tt it was 38.15 us against 37.43 us, with a start of 0.307 us against 0.308 us (model bench, extracted core for the block runs and the transistors). The model is slower where it differs most. Its phases come from the first cycle of the timing unit alone, and the cycles of the whole circuit run shorter on average: at tt the rising edges of clk in the load bench are 0.560 to 0.596 us apart, against 0.595 us for the timing unit alone (run 7adb7aa). Which of the unit's loads in the macro or the settling after its first cycle makes the difference has not been separated. The model read the checkerboard word with no bit error at every corner.
+Every corner-dependent parameter of the model is a plusarg, and a missing one stops the simulation. The load bench runs, at each corner and word that it loads and through the same netlists as its whole-circuit load, a timing-unit deck for R, V_GS, the stage capacitances, switching levels and logic delays, the cell bench for k, g and the read-level drop and for the EKV law fitted through the five read currents, and the sense trip bench for the trip ratio. It then loads the same word on the model and on the transistors, for the row model_load_time, which allows the model's load time to differ from the transistors' by at most 10% at every corner. In run cbde696 the model's load time was within 3.3% of the transistors' at every corner and word, the largest difference being at ff_hot (30.0 us against 29.1 us), and within 0.03% at ss_cold (58.33 us against 58.34 us). At tt it was 38.15 us against 37.52 us, with a start of 0.307 us against 0.298 us (load bench, checkerboard, extracted core for the block runs and the transistors). The model is slower where it differs most. Its phases come from the first cycle of the timing unit alone, and the cycles of the whole circuit run shorter on average: at tt the rising edges of clk in the load bench are 0.569 to 0.596 us apart, against 0.595 us for the timing unit alone (run cbde696). Which of the unit's loads in the macro or the settling after its first cycle makes the difference has not been separated. The model read every word with no bit error at every corner.
 
-The planted bias fault, half the resistor's segments, moves the model as well as the circuit, because the model's bias current comes from the block run of the faulty timing unit. On a copy of commit 0879ec3 with that patch applied, the model bench's block runs gave a model load time of 21.3 us at tt, 33.1 us at ss_cold and 16.5 us at ff_hot, against 38.1, 58.3 and 30.0 us without it (model bench without its whole-circuit load, run outside CI, extracted core for the block runs).
+The planted bias fault, half the resistor's segments, moves the model as well as the circuit, because the model's bias current comes from the block run of the faulty timing unit. On a copy of commit 0879ec3 with that patch applied, the block runs of the model bench of that commit, which the load bench now makes, gave a model load time of 21.3 us at tt, 33.1 us at ss_cold and 16.5 us at ff_hot, against 38.1, 58.3 and 30.0 us without it (block runs without the whole-circuit load, run outside CI, extracted core for the block runs).
 
-The parameters at tt, from the model bench's block runs on the extracted read core, are kept for the logic bench with their generator (make model-args).
+The parameters at tt, from the load bench's block runs on the extracted read core, are kept for the logic bench with their generator (make model-args).
 
 Load time over supply and temperature
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The figure shows the model's load time at tt over vdda from 1.5 to 1.98 V and from -40 to 105 C, with the model's parameters taken from block runs at each point (make model-sweep). Solid lines apply the temperature law of res_xhigh_po that ngspice leaves out, dotted lines take the resistor as simulated, and the horizontal line is the 80 us limit. The points are listed in model_sweep.csv beside this page (run on commit 4dd470f, whose model and benches run 7adb7aa keeps). The longest load with the resistor's temperature law is 55.1 us at 1.5 V and -40 C, and without it 47.8 us at the same point.
+The figure shows the model's load time at tt over vdda from 1.5 to 1.98 V and from -40 to 105 C, with the model's parameters taken from block runs at each point (make model-sweep). Solid lines apply the temperature law of res_xhigh_po that ngspice leaves out, dotted lines take the resistor as simulated, and the horizontal line is the 80 us limit. The points are listed in model_sweep.csv beside this page (run on commit 4dd470f, whose model and benches run cbde696 keeps). The longest load with the resistor's temperature law is 55.1 us at 1.5 V and -40 C, and without it 47.8 us at the same point.
 
 .. figure:: model_sweep.png
 
@@ -272,7 +274,7 @@ The sequencer is the only logic. It acts on the rising edge of clk and on reset.
      - 0
      - set on the rising edge of clk that stores bit 63, and held until reset
 
-rd_en is decoded from reset and the done register alone (not reset and not done), so it cannot glitch. row is the one-hot code of count[5:2] while rd_en is high and zero otherwise, col is the one-hot code of count[1:0], and word is bits once done is high and zero before. In the whole-circuit benches the sequencer runs inside ngspice through d_cosim and Verilator, and its outputs reach the array through sky130_fd_sc_hd__buf_2 cells at transistor level on vccd. Every co-simulation desync after reset release is counted from the load run's log. Run 7adb7aa printed one at ss_cold and two or three at sf_cold, and none whose undone step holds a rising edge of clk, the only time at which the sequencer's registers change (row cosim_sync).
+rd_en is decoded from reset and the done register alone (not reset and not done), so it cannot glitch. row is the one-hot code of count[5:2] while rd_en is high and zero otherwise, col is the one-hot code of count[1:0], and word is bits once done is high and zero before. In the whole-circuit benches the sequencer runs inside ngspice through d_cosim and Verilator, and its outputs reach the array through sky130_fd_sc_hd__buf_2 cells at transistor level on vccd. The bridges into the sequencer pass an edge on 1 ps after the time point that crosses their threshold, so that ngspice cannot reject the step that reaches the sequencer's clk event after the sequencer has taken it. The load bench counts every co-simulation desync after reset release and fails a load on what can change the word: an edge counted twice or missed, a clk edge taken inside an interval that the analog run undid, or a stored bit unlike dout at its edge (rows cosim_sync and cosim_sync_programmed). Run cbde696 printed no desync in its eleven loads. With the bridges' default 1 ns delay the same loads took clk edges inside undone intervals at ss_cold and sf_cold, and a load at tt with ``set xtrtol=7`` gave 20 such faults and four wrong bits (note Co-simulation desyncs and the row change).
 
 The sequencer is checked by a self-checking testbench around the real-number model, in Verilator, with the model's parameters at tt (make model-args). It runs nine loads, each after a 3 us reset: the checkerboard word and its inverse, all cells programmed, all virgin, three fixed-seed pseudo-random words, a checkerboard load that reset cuts during the evaluate of bit 21, and a whole load after the cut. For each load it checks the word at done against the stored pattern, that word[63:0] is zero at every change before done and under reset, that done rises once after exactly 64 rising edges of clk, and that nothing changes after done. A reset test in Icarus starts the sequencer alone and inside the model with unknown inputs, asserts reset and counts every output bit that is unknown.
 
@@ -284,7 +286,7 @@ The sequencer goes through the stock OpenROAD flow on sky130hd by one short scri
    * - row
      - figure
      - limit
-     - run 7adb7aa
+     - run cbde696
    * - logic_bench
      - failures of the self-checking bench around the model, 51 checks
      - 0
@@ -321,7 +323,7 @@ The sequencer goes through the stock OpenROAD flow on sky130hd by one short scri
 Layout
 ------
 
-The read core is drawn by one short Magic script for each cell, with the kit's device generators. The other blocks are not drawn yet, so the area of the whole macro is not known. The sizes below are the bounding boxes of the cells' GDS, read with KLayout from a build of the layout scripts on the main branch, and the drawn-cell configuration of run 7adb7aa gives the same areas.
+The read core is drawn by one short Magic script for each cell, with the kit's device generators. The other blocks are not drawn yet, so the area of the whole macro is not known. The sizes below are the bounding boxes of the cells' GDS, read with KLayout from a build of the layout scripts on the main branch, and the drawn-cell configuration of run cbde696 gives the same areas.
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +353,7 @@ The read core is drawn by one short Magic script for each cell, with the kit's d
      - 63
      - 156.7 fF
 
-In run 7adb7aa each cell has no violation in Magic's full rules or in the kit's KLayout deck, and netgen matches it with its schematic (devices and ports). Extraction is capacitance only, and the planted missing contact in the sense amplifier is caught by LVS. The same drawn column serves as the four data columns and the reference column. Each column has a dummy row at each end, and the floating gates are labelled in its top cell so that the benches' initial conditions reach them. The sense amplifier's mirror devices are split into two fingers each and interdigitated with their diodes between dummies, and the data and reference rows are the same drawing in the same orientation. The timing unit has its logic in one row above the ten segments of its bias resistor.
+In run cbde696 each cell has no violation in Magic's full rules or in the kit's KLayout deck, and netgen matches it with its schematic (devices and ports). Extraction is capacitance only, and the planted missing contact in the sense amplifier is caught by LVS. The same drawn column serves as the four data columns and the reference column. Each column has a dummy row at each end, and the floating gates are labelled in its top cell so that the benches' initial conditions reach them. The sense amplifier's mirror devices are split into two fingers each and interdigitated with their diodes between dummies, and the data and reference rows are the same drawing in the same orientation. The timing unit has its logic in one row above the ten segments of its bias resistor.
 
 .. figure:: layout/otp_column.png
    :width: 30%
@@ -369,14 +371,16 @@ In run 7adb7aa each cell has no violation in Magic's full rules or in the kit's 
 Known limits
 ------------
 
-The sense trip is not centred. The sense amplifier trips at 1.07 to 1.13 times the reference current (sensetrip, run 7adb7aa, extracted), so the shifted programmed cell keeps the thinner side of the margin. A trial with the reference mirror at 0.8 of the reference current centred the trip at 0.95 to 0.99 with no wrong read in 250 samples, but then the planted mirror fault (1.36 times too wide) moved the trip only to 1.13 to 1.19, inside the row's 19%. The mirror ratio, the row's bound and the fault have to be settled together (note Read-path bench at the wrong wordline level).
+The sense trip is not centred. The sense amplifier trips at 1.07 to 1.13 times the reference current (sensetrip, run cbde696, extracted), so the shifted programmed cell keeps the thinner side of the margin. A trial with the reference mirror at 0.8 of the reference current centred the trip at 0.95 to 0.99 with no wrong read in 250 samples, but then the planted mirror fault (1.36 times too wide) moved the trip only to 1.13 to 1.19, inside the row's 19%. The mirror ratio, the row's bound and the fault have to be settled together (note Read-path bench at the wrong wordline level).
 
-The stored state was set at tt on the schematic column. On the drawn column the programmed-to-virgin read-current ratio at tt is 11.0 (cellstate, run 7adb7aa, tt, extracted core) against the tenfold of the specification. A characterisation on the extracted column stopped because its coarse table of read current against offset was not monotonic, since the drawn cells differ by position. The stored state is a bench model of initial floating-gate voltages. The macro has no program or verify path, and charge loss is not modelled.
+The stored state was set at tt on the schematic column. On the drawn column the programmed-to-virgin read-current ratio at tt is 11.0 (cellstate, run cbde696, tt, extracted core) against the tenfold of the specification. A characterisation on the extracted column stopped because its coarse table of read current against offset was not monotonic, since the drawn cells differ by position. The stored state is a bench model of initial floating-gate voltages. The macro has no program or verify path, and charge loss is not modelled.
 
-ngspice leaves out the temperature coefficient of res_xhigh_po, so the bias resistor keeps one value at every temperature in simulation. Only the row load_time_derated, the phases of the readpath bench, the minimum reset width and the solid lines of the model sweep apply the kit's law. The derated load time is 69.5 us at ss_cold (timing bench, run 7adb7aa, extracted).
+ngspice leaves out the temperature coefficient of res_xhigh_po, so the bias resistor keeps one value at every temperature in simulation. Only the row load_time_derated, the phases of the readpath bench, the minimum reset width and the solid lines of the model sweep apply the kit's law. The derated load time is 69.5 us at ss_cold (timing bench, run cbde696, extracted).
 
 Only the three drawn cells are extracted, with capacitance only. The row drivers, the column mux and the kit's buffers are schematics with estimated wire loads and junction areas. The antenna rules were not run on the drawn cells.
 
 No noise figure has been made. ngspice's devices are silent in transient, and the sense decision has no estimate from a noise analysis.
 
-The runs are longer than aimed. A whole-circuit load takes 12.9 min of one core at tt and 14.1 min at ss_cold against an aim of 8 min, and a readpath sample 17.2 s at tt and 14.7 s at ss_cold against 15 s (ngspice runs with rusage of the decks that signoff sim wrote, extracted core). With the model bench's own five loads, CI took 334.6 core-minutes and 50.8 minutes on 8 cores (run 7adb7aa), and 346.9 core-minutes and 52.0 minutes in a CI run of commit 45ec3cd with the same circuits and benches, against 200 core-minutes and 30 minutes. The note Whole-circuit load run time tells what was tried.
+The runs are longer than aimed. On the machine of run cbde696 (8 cores) a whole-circuit load at tt takes 4.25 min of one core (13,923 accepted and 5,612 rejected time points, 108,553 Newton iterations), 9% more than the load of commit f08cc22 (ngspice rusage of the decks that the two CI runs wrote, run side by side), and CI takes 82.9 core-minutes against 106.0 for commit f08cc22 run just before it, 78% of it where 60% was aimed at. The same CI cost about 3.2 times as much on the machines of the earlier runs (f08cc22 took 320 to 347 core-minutes there), where this one would need about 260 core-minutes, over the 200 that CI allows. A readpath sample costs 38 to 49% of what it did. The note Whole-circuit load run time tells what was tried.
+
+The energy of a bit is 7.29 pJ at tt on the checkerboard, from vdda and vccd, against an aim of 5 pJ. What is left is the data mirror's copy outside evaluate, the reference branch, the rails' sinks and the switching of the timing unit (note Supply current of the parked columns).

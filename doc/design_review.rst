@@ -146,7 +146,7 @@ The release that ended in SIGNOFF PASS on both configurations was read by one re
    * - C12
      - supply_current was judged on the checkerboard (9.75 uA at tt). With every data cell programmed a load at tt drew 14.04 uA, 6% under the 15 uA limit, because all five columns shared the selectline and the three unselected cells of the read row conducted into the park diode for the whole load. About 2.2 uA a programmed cell would have crossed the limit.
      - the specification's supply limit held only for average words
-     - Each data column has its own selectline, on only while the column is read, so only the selected cell and the reference cell conduct, and a quarter of the timing bias holds the park of the unselected bitlines. The word with every data cell programmed draws 8.49 uA at tt, and programmed_current is bounded below the largest programmed current at which that word still meets 15 uA (Supply current of the parked columns).
+     - Each data column has its own selectline, on only while the column is read, so only the selected cell and the reference cell conduct, and a quarter of the timing bias holds the park of the unselected bitlines. The word with every data cell programmed draws 8.50 uA at tt, and programmed_current is bounded below the largest programmed current at which that word still meets 15 uA (Supply current of the parked columns).
      - ``load.supply_avg_ua`` at words 0, 1 and 2 at tt (row supply_current), ``load.bit_errors`` at word 2 (row load_programmed), ``cellstate.iprog_ua`` (row programmed_current)
 
 Found in the project's own review

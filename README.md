@@ -40,18 +40,19 @@ The macro is SPICE on the kit's devices. The sense amplifier, the timing unit an
 
 ## Results
 
-Figures come from the `signoff run` of both configurations that CI made of commit 7adb7aa on 2026-12-21 (`.ci/run` on a clean clone), whose circuits, benches and figures this release keeps; both ended in SIGNOFF PASS. The worst corner and the mismatch sample named. "Extracted" means the three drawn cells from their extracted netlists (capacitance only) and nothing else in the circuit; "extracted core" means the drawn sense amplifier, timing unit and OTP column extracted, with the row drivers, the column mux and the kit buffers as schematics. Mismatch rows use 50 fixed-seed samples at each of the five corners.
+Figures come from the `signoff run` of both configurations that CI made of commit cbde696 on 2026-12-21 (`.ci/run` on a clean clone), whose circuits and benches this release keeps; both ended in SIGNOFF PASS. The worst corner and word are named. "Extracted" means the three drawn cells from their extracted netlists (capacitance only) and nothing else in the circuit; "extracted core" means the drawn sense amplifier, timing unit and OTP column extracted, with the row drivers, the column mux and the kit buffers as schematics. Words are those of the load bench: 0 the checkerboard, 1 its inverse, 2 every data cell programmed. Mismatch rows use 50 fixed-seed samples at each of the five corners.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| word loaded with no bit error, tt (load_typical) | 0 | 0 | tt, both words | extracted core | met |
-| checkerboard and inverse words, every corner (read_word) | 0 | 0 | five corners, both words | extracted core | met |
-| reset release to done (load_time) | 80 us | 58.34 us | ss_cold, inverse word | extracted core | met |
-| reset release to first evaluate (timing_start) | 2 us | 0.498 us | ss_cold, inverse word | extracted core | met |
+| word loaded with no bit error, tt (load_typical) | 0 | 0 | tt, words 0 and 1 | extracted core | met |
+| checkerboard and inverse words, every corner (read_word) | 0 | 0 | five corners, words 0 and 1 | extracted core | met |
+| every data cell programmed, tt (load_programmed) | 0 | 0 | tt, word 2 | extracted core | met |
+| reset release to done (load_time) | 80 us | 58.34 us | ss_cold, word 0 | extracted core | met |
+| reset release to first evaluate (timing_start) | 2 us | 0.498 us | ss_cold, word 1 | extracted core | met |
 | timing-unit edges after done (timing_stop) | 0 | 0 | every corner | extracted core | met |
-| supply current during the load (supply_current) | 15 uA | 9.75 uA | tt | extracted core | met |
-| standby current (standby_current) | 200 nA | 2.29 nA | tt | extracted core | met |
-| standby current, hot (standby_current_hot, stretch) | 1 uA | 14.0 nA | ff_hot | extracted core | met |
+| supply current during the load (supply_current) | 15 uA | 8.50 uA | tt, word 2 (6.87 uA word 0) | extracted core | met |
+| standby current (standby_current) | 200 nA | 2.38 nA | tt | extracted core | met |
+| standby current, hot (standby_current_hot, stretch) | 1 uA | 14.1 nA | ff_hot | extracted core | met |
 | mismatch reads, shifted cells (read_margin) | 0 wrong | 0 of 250 | every sample | extracted core | met |
 | trip of the sense amplifier from equal currents (sense_trip) | at most 19% | 13% | ff_hot | extracted | met |
 | drawn sense amplifier decides shifted cells (core_read) | 0 wrong | 0 | every corner | extracted | met |
@@ -70,12 +71,12 @@ Figures come from the `signoff run` of both configurations that CI made of commi
 | shortest latch pulse at half rail (timing_pulse) | at least 10 ns | 22.8 ns | ff_hot | extracted | met |
 | smallest latch pulse peak against vdda (timing_pulse_swing) | at least 95% | 104.2% | ff_hot | extracted | met |
 | shifted cells read with no mismatch, first read after rd_en, both steps (read_nominal) | 0 wrong | 0 | every corner | extracted core | met |
-| precharge left after the sense input settles (sense_settle) | at least 0 | 44.7 ns | ff_hot | extracted core | met |
+| precharge left after the sense input settles (sense_settle) | at least 0 | 36.3 ns | ff_hot | extracted core | met |
 | word bits reaching the trims before done (word_quiet) | 0 | 0 | every corner | extracted core | met |
 | sense output 2 ms after done (sense_parked) | at most 0.1 V | 49 uV | sf_cold | extracted | met |
-| desyncs whose undone step holds a clk edge (cosim_sync) | 0 | 0 | every corner | extracted core | met |
-| standby current drift, 3-5 us against 5-5.9 us after done (standby_settled) | at most 10 nA | 0.61 nA | ff_hot | extracted core | met |
-| model load time against the transistors (model_load_time) | at most 10% | 3.50% | ff_hot | model against extracted core | met |
+| co-simulation faults that can change the word (cosim_sync, cosim_sync_programmed) | 0 | 0, and no desync | every corner and word | extracted core | met |
+| standby current drift, 3-5 us against 5-5.9 us after done (standby_settled) | at most 10 nA | 0.65 nA | ss_cold | extracted core | met |
+| model load time against the transistors (model_load_time) | at most 10% | 3.26% | ff_hot, word 1 | model against extracted core | met |
 | self-checking bench of the sequencer around the model (logic_bench) | 0 | 0 failures in 51 checks | | model | met |
 | unknown outputs after reset, Icarus (logic_reset) | 0 | 0 of 172 bits | | RTL | met |
 | setup slack, slow library, 5% derate (flow_setup_slow) | at least 0 | 2.16 ns | ss_n40C_1v44 | routed sequencer | met |
@@ -85,11 +86,26 @@ Figures come from the `signoff run` of both configurations that CI made of commi
 | detailed-route violations (flow_route) | 0 | 0 | | routed sequencer | met |
 | antenna violations after routing (flow_antenna) | 0 | 0 | | routed sequencer | met |
 
-The three planted faults of signoff/maaload.toml are caught (bias_segments by precharge, reference_ratio by sense_trip, terminal_count by the logic bench with 13 failures), and the missing contact of signoff/read_core.toml by LVS. The three drawn cells have no DRC error in Magic or in the kit's KLayout deck and match their schematics in netgen. At the crossings outside the five corners (`make crossings`, the page Crossings in doc/, run on commit b151f4c, whose cells, benches and extracted netlists this release keeps) no block missed a row.
+sense_settle fell from 44.7 ns in earlier runs to 36.3 ns with no change to the settling itself: the bench now interpolates where sin leaves its 5 mV band, where it took the last 20 ns time point outside it (note Cost of a read-path sample).
 
-At tt the timing unit starts 0.29 us after reset release and runs the 64 cycles in 37.4 us (load bench, tt, extracted core). Reset must be held for at least 3 us, which covers the start of the read-level rail at the slowest corner with the resistor's temperature coefficient that ngspice leaves out.
+Other figures of the same run, which no row bounds:
 
-The model bench takes the model's parameters at each corner from its own runs of the timing unit, the cells and the sense amplifier, through the same netlists as the other benches, then loads the checkerboard word on the model and, for the comparison, on the transistors. The model read the word with no bit error at every corner, and at tt it took 38.15 us against 37.43 us. The planted bias fault moves the model too: with it applied to a copy of commit 0879ec3 the model loaded in 21.3 us at tt (block runs only, outside CI). Over 1.5 to 1.98 V and -40 to 105 C at tt the model's longest load is 55.1 us at 1.5 V and -40 C once the resistor's temperature law is applied (`make model-sweep`, doc/model_sweep.csv, commit 4dd470f).
+| figure | value | where | from |
+|---|---|---|---|
+| supply current during the load, words 0, 1 and 2 | 6.87, 6.88 and 8.50 uA | tt | extracted core |
+| vccd current of the kit buffers during the load, in standby | 0.036 uA, 0.20 nA | tt, word 0 | extracted core |
+| energy a bit from vdda and vccd (aim 5 pJ, missed) | 7.29 pJ, 7.25 of it from vdda | tt, word 0 | extracted core |
+| energy a bit, every data cell programmed | 9.03 pJ | tt, word 2 | extracted core |
+| leakage of the sequencer, OpenSTA power report with the typical library | 2.17 nW | tt | routed sequencer |
+| lag of the array's column select after pre | 0.8 to 2.0 ns | every corner | extracted core |
+
+The three planted faults of signoff/maaload.toml are caught (bias_segments by precharge at 87.6 ns, reference_ratio by sense_trip at 33 to 37%, terminal_count by the logic bench with 13 failures), and the missing contact of signoff/read_core.toml by LVS. The three drawn cells have no DRC error in Magic or in the kit's KLayout deck and match their schematics in netgen. At the crossings outside the five corners (`make crossings`, the page Crossings in doc/, run on commit f50ea05, whose cells and benches this release keeps) no block missed a row.
+
+Before the change of the selectlines a load at tt drew 9.75 uA on the checkerboard and 14.04 uA with every data cell programmed, close to the 15 uA limit, because the three unselected cells of the read row conducted into the bitline park for the whole load (note Supply current of the parked columns). The word with every data cell programmed still meets 15 uA at 6.47 uA a programmed cell (14.89 uA, a load at tt outside CI with only the programmed offset changed), so the bound of programmed_current, 3 uA, stays the binding one.
+
+At tt the timing unit starts 0.30 us after reset release and runs the 64 cycles in 37.5 us (load bench, tt, extracted core). Reset must be held for at least 3 us, which covers the start of the read-level rail at the slowest corner with the resistor's temperature coefficient that ngspice leaves out.
+
+The load bench takes the model's parameters at each corner and word from its own runs of the timing unit, the cells and the sense amplifier, through the same netlists as its whole-circuit load, then loads the word on the model and on the transistors. The model read every word with no bit error at every corner, and at tt it took 38.15 us against 37.52 us. The planted bias fault moves the model too: with it applied to a copy of commit 0879ec3 the model loaded in 21.3 us at tt (block runs only, outside CI). Over 1.5 to 1.98 V and -40 to 105 C at tt the model's longest load is 55.1 us at 1.5 V and -40 C once the resistor's temperature law is applied (`make model-sweep`, doc/model_sweep.csv, commit 89edaef).
 
 The logic bench runs the model with its parameters at tt under Verilator, for the checkerboard, its inverse, all programmed, all virgin and three pseudo-random words, and for a load cut by reset and the load after it. The sequencer goes through the stock OpenROAD flow on sky130hd (the flow bench) with the slow library at 1.44 V and -40 C, the fast one at 1.95 V and -40 C, and a 5% derate, on a 100 ns clock that is shorter than the shortest precharge. Its die is 98.4 um square and holds 550 cells, 108 of them taps, at 50% utilisation.
 
@@ -97,15 +113,15 @@ The logic bench runs the model with its parameters at tt under Verilator, for th
 
 | run | CPU time | time points | Newton iterations | aim |
 |---|---|---|---|---|
-| one load, tt | 12.9 min | 12,862 accepted, 5,175 rejected; 201 a bit | 102,342; 1,599 a bit | |
-| one load, ss_cold | 14.1 min | 14,311 accepted, 5,584 rejected; 224 a bit | 108,109; 1,689 a bit | 8 min, missed |
-| one readpath sample, tt | 17.2 s (2.8 s phases, 14.4 s read) | 690 accepted, 40 rejected in the read | 2,789 in the read | 15 s, missed |
-| one readpath sample, ss_cold | 14.7 s (2.9 s phases, 11.8 s read) | | | 15 s, met |
-| the sequencer's flow (benches/flow.py under /usr/bin/time) | 4.6 min (4.3 user, 0.3 system), 4.7 min wall on one thread | | | |
-| the logic bench | 0.4 min, almost all of it Verilator's build | | | |
-| CI, whole, commits 7adb7aa and 45ec3cd | 334.6 and 346.9 core-min (user and system), 50.8 and 52.0 min on 8 cores (nproc 8, two runs) | | | 200 core-min and 30 min on 8 cores, missed |
+| one load, tt, this release | 4.25 min | 13,923 accepted, 5,612 rejected | 108,553 | |
+| one load, tt, commit f08cc22, beside it | 3.89 min | 12,862 accepted, 5,175 rejected | 102,380 | |
+| one readpath sample, tt, this release against commit 984c8ad | 3.2 to 4.2 s against 7.7 to 10.4 s, 38 to 49% | | 2,913 in the read | at most 58% of before, met |
+| the sequencer's flow, its leakage report included | 1.7 min of the run | | | |
+| CI, whole, this release (commit cbde696) | 82.9 core-min (81.3 user, 1.6 system), 13.1 min wall | | | |
+| CI, whole, commit f08cc22, run just before it | 106.0 core-min (103.8 user, 2.2 system), 16.3 min wall | | | |
+| this release against f08cc22 | 78.2% | | | 60%, missed |
 
-The loads are ngspice 45 runs with `rusage` of the decks that `signoff sim` wrote for the extracted core (3,764 circuit equations, 742 MOS devices), two at a time on an 8-core machine; the readpath samples are the decks of a `signoff sim` run of readpath with its mismatch samples (tt sample 1, ss_cold sample 34), rerun one at a time on an idle machine. Since readpath reads through the row drivers' own rails rather than a stand-in rail that set the wordline 119 mV low (R1 of the design review), a sample at tt costs 1.7 times as much (the note Read-path bench at the wrong wordline level). In the CI run of commit 7adb7aa the ten loads of the load bench took 139 minutes, the five runs of the model bench 74 (of which 3.3 in block runs and the rest in its own whole-circuit loads) and the 255 readpath runs 96, by the times of their run folders with every core busy. On a 2-core machine CI would need about 170 minutes, past the 120 allowed, and signoff/pending lists it (ci_time); the note Whole-circuit load run time in doc/notes/ tells what was tried.
+All on one 8-core machine (nproc 8), one run after the other. The loads are ngspice 45 runs with `rusage` of the decks that the two CI runs wrote, run side by side; the readpath samples are the tt decks of `signoff sim` runs of commits 984c8ad and bb444ff, in five pairs. The CI runs are `.ci/run` on clean clones under `/usr/bin/time`. In the run of cbde696 the eleven loads of the load bench took 58.8 minutes by the times of their run folders with every core busy, the 255 readpath runs 14.3 and everything else about 10; in the run of f08cc22 the ten loads took 42.7, the model bench's five runs 21.3 and readpath 32.5. The same CI of f08cc22 took 320 to 347 core-minutes on the machines of the earlier runs, 3.0 to 3.3 times as much as here, so this release would need about 250 to 270 core-minutes there, over the 200 that CI allows, and about 130 minutes on 2 cores of such a machine, over the 120 allowed. signoff/pending lists it (ci_time), with what was tried.
 
 ## Use
 

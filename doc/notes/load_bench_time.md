@@ -17,3 +17,9 @@ The bench runs one load, from the state that done leaves, with the bias and both
 ## What stays open
 
 The aim of 8 minutes at ss_cold is missed by 6 minutes, and signoff/pending lists it. The kit buffers are part of the architecture, and the remaining devices each serve the read. Ten loads (five corners, two words) are two thirds of CI's CPU time.
+
+## One load bench for the model and the rows
+
+The model bench made a whole-circuit load of its own at each corner, the same circuit and word as one of the load bench's, which put five loads on top of the ten. The load bench now makes the model's block runs, runs the model and then its whole-circuit load at each corner and word, so CI runs eleven loads (both words at the five corners and the all-programmed word at tt) instead of fifteen. On one 8-core machine, one run after the other, CI took 82.9 core-minutes for commit cbde696 against 106.0 for commit f08cc22 (78%). The loads themselves became 9% dearer with the column selectlines: 4.25 min of one core at tt (13,923 accepted and 5,612 rejected time points, 108,553 iterations) against 3.89 min (12,862, 5,175 and 102,380), rusage of the two CI runs' decks run side by side.
+
+A trial on the load bench's deck at tt of commit 984c8ad without the dac bridges of the 64 word outputs, which change only at done, cost 264 s of one core against 271 s with them, run side by side, and was not kept.

@@ -6,7 +6,7 @@ All five columns shared one selectline, so while a row was read every cell of th
 
 ## Where a programmed read's current goes
 
-Operating averages of one programmed read (bit 3, every data cell programmed, tt, extracted core, whole circuit with a separate ammeter on each block's vdda) after the fix:
+Averages over the precharge and the evaluate of one programmed read after the fix (bit 3, every data cell programmed, tt, extracted core), from the load bench's deck of commit 984c8ad with a separate ammeter on each block's vdda, run outside CI for the first 6.5 us:
 
 | block | precharge (uA) | evaluate (uA) | what draws it |
 |---|---|---|---|
@@ -27,12 +27,12 @@ The same change showed that readpath switched its data column in 3 ns after rd_e
 
 ## Result
 
-| figure | before | after |
+| figure | before (CI run of commit 7adb7aa) | after (CI run of commit cbde696) |
 |---|---|---|
-| supply current at tt, checkerboard (word 0) | 9.75 uA | 6.83 uA |
-| supply current at tt, every data cell programmed (word 2) | 14.04 uA | 8.49 uA |
-| energy a bit at tt, checkerboard, vdda and vccd | 10.3 pJ (vdda alone) | 7.21 pJ |
+| supply current at tt, checkerboard (word 0) | 9.75 uA | 6.87 uA |
+| supply current at tt, every data cell programmed (word 2) | 14.04 uA (a load outside CI) | 8.50 uA |
+| energy a bit at tt, checkerboard | 10.3 pJ from vdda | 7.29 pJ from vdda and vccd |
 | read_margin, wrong reads in 250 samples | 0 | 0 |
-| sense_settle at ff_hot | 44.7 ns | 48.2 ns |
+| read_nominal at every corner | 0 | 0 |
 
-The load figures come from `signoff sim` runs of the load bench at tt (extracted core), the read-path figures from `signoff sim` of readpath at the five corners with and without the 50 samples (extracted read core, schematic row drivers and column mux). The aim of 5 pJ a bit is missed. What is left is the data mirror's copy outside evaluate (about 0.5 uA on the checkerboard), the reference branch (about 1.1 uA), the rails' sinks (about 1.3 uA) and the timing unit's switching. Switching the data mirror off outside evaluate would move its channel charge onto sin at every evaluate, the fault that xndump was added to remove (Sense input kicked at the end of evaluate), and is not done.
+Both runs are on the extracted core. sense_settle is not compared, because its measure changed in between (Cost of a read-path sample). The aim of 5 pJ a bit is missed. What is left is the data mirror's copy outside evaluate (about 0.5 uA on the checkerboard), the reference branch (about 1.1 uA), the rails' sinks (about 1.3 uA) and the timing unit's switching. Switching the data mirror off outside evaluate would move its channel charge onto sin at every evaluate, the fault that xndump was added to remove (Sense input kicked at the end of evaluate), and is not done.
