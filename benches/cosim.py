@@ -13,7 +13,6 @@ Three things can change the word, and each is a fault here: an edge that the seq
 missed (its row and column after every analog edge, and done after exactly the 64th), a clk edge taken
 inside an undone interval, and a stored bit that differs from dout at its own clk edge.
 """
-import math
 import re
 
 import numpy
@@ -112,10 +111,10 @@ def check(text, trace, vccd, release, word):
         probe = moment + SETTLED
         state = {name: at(trace, name, probe) for name in ("column", "row", "columns_on", "rows_on", "done")}
         if number < EDGES:
-            expected = (number % COLUMNS, number // COLUMNS, 1, 1, 0)
-            found = (state["column"], state["row"], state["columns_on"], state["rows_on"],
-                     level(state["done"], vccd))
-            if any(abs(seen - wanted) > 0.01 for seen, wanted in zip(found[:4], expected[:4])) or found[4] != 0:
+            expected = (number % COLUMNS, number // COLUMNS, 1, 1)
+            found = (state["column"], state["row"], state["columns_on"], state["rows_on"])
+            wrong = any(abs(seen - wanted) > 0.01 for seen, wanted in zip(found, expected))
+            if wrong or level(state["done"], vccd) != 0:
                 faults.append(f"after clk edge {number} at {moment * 1e6:.4f} us the sequencer shows column "
                               f"{state['column']:.2f}, row {state['row']:.2f}, done {state['done']:.2f}, "
                               f"not the count {number}")
@@ -124,12 +123,12 @@ def check(text, trace, vccd, release, word):
 
     # edges taken inside an undone interval, widened by the step that crossed the threshold
     harmful = set()
-    for index, (analog, cosim) in enumerate(late):
+    for index, (analog, reached) in enumerate(late):
         for number, (moment, step) in enumerate(events, start=1):
-            if moment - step <= cosim and moment + step > analog:
+            if moment - step <= reached and moment + step > analog:
                 harmful.add(index)
                 faults.append(f"clk edge {number} at {moment * 1e6:.4f} us fell in the interval undone from "
-                              f"{cosim * 1e6:.4f} to {analog * 1e6:.4f} us")
+                              f"{reached * 1e6:.4f} to {analog * 1e6:.4f} us")
 
     # each stored bit against dout at its own edge
     for number, (moment, _) in enumerate(taken[:EDGES]):
@@ -140,8 +139,3 @@ def check(text, trace, vccd, release, word):
                           f"{'between the thresholds' if sampled is None else sampled} at its clk edge")
     return {"desyncs": len(late), "harmless": len(late) - len(harmful), "faults": faults}
 
-
-def nearest_edge_ns(trace, vccd, release, moment):
-    """Distance of a moment from the nearest clk event, for the log."""
-    events = clock_events(trace, vccd, release)
-    return min((abs(moment - event) for event, _ in events), default=math.inf) * 1e9
