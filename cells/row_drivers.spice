@@ -18,8 +18,8 @@ xenp rd_enb rd_en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xenn rd_enb rd_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * selectline switch, parked at vssa while rd_en is low
-* w=32 holds the drop near 1 mv with five cells reading. l=0.25, because at l=0.15 this device
-* alone leaked 1.8 ua after done at ff_hot
+* w=32 holds the drop near 1 mv with five cells reading, as in the wordline bench, and the macro reads
+* two at a time. l=0.25, because at l=0.15 this device alone leaked 1.8 ua after done at ff_hot
 xslp sl rd_enb vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xsln sl rd_enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
