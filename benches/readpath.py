@@ -16,12 +16,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
+import sensetrip  # noqa: E402
 
 ROOT = decks.ROOT
 PHASES = ROOT / "benches/readpath_phases.sp"
 READ = ROOT / "benches/readpath.sp"
 PHASE_NAMES = ["tpre_d", "tsae_d", "tgap_d", "tper_d"]
-READ_NAMES = ["wrong_reads", "settle_slack_ns"]
+READ_NAMES = ["wrong_reads", "settle_slack_ns", "ratio_virgin", "ratio_programmed", "iref_ua", "fg_ref_read"]
 READ_ROWS = (3, 12)
 MERGED_BLOCKS = ["row_drivers", "otp_column"]
 MERGED_SUFFIX = "_merged"
@@ -164,6 +165,9 @@ def main():
         check_phases(phases)
         read = decks.figures(decks.simulate(read_deck(header, netlist, folder, phases), folder, "read"),
                              READ_NAMES)
+        trip_ratio = sensetrip.trip(header, netlist, folder, phases, read["fg_ref_read"],
+                                    merged_blocks(Path(netlist).read_text()))
+        window = sensetrip.window(read["ratio_programmed"], read["ratio_virgin"], trip_ratio)
     except (decks.BenchError, ValueError, OSError) as error:
         print(f"readpath: {error}", file=sys.stderr)
         return 1
@@ -171,6 +175,9 @@ def main():
         print(f"{name.replace('_d', '')}_ns = {phases[name] * 1e9:.4f}")
     for name in READ_NAMES:
         print(f"{name} = {read[name]:.6g}")
+    print(f"trip_ratio = {trip_ratio:.6g}")
+    for name, value in window.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

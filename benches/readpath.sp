@@ -59,9 +59,12 @@ xrows 0 0 0 row3 0 0 0 0 0 0 0 0 row12 0 0 0 rden pre vbn
 + wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle sl vdda 0 row_drivers_merged
 
 * the data column, its reference, and the column read before it
-xdata bl0 sl0 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
-xref blr slr wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
+xdata bl0cell sl0 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
+xref blrcell slr wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
 xnext bl1 sl1 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
+
+vdatacolumn bl0cell bl0 0
+vrefcolumn blrcell blr 0
 
 * the two other columns of the mux as one programmed column, never selected, for their load on the
 * park and the wordlines
@@ -79,7 +82,7 @@ xsense sin sref pre sae 0 dout vdda 0 sense_amp
 .ic v(xother.fg12)={vdd + fg_prog}
 
 .control
-save v(vdda) v(sin) v(dout)
+save v(vdda) v(sin) v(dout) i(vdatacolumn) i(vrefcolumn) v(xref.fg3)
 let ton = 0.5u
 let tstop = ton + 7*tper_d + 50n
 tran 20n $&tstop
@@ -96,6 +99,21 @@ meas tran dout_virgin find v(dout) at=$&tv
 meas tran dout_programmed find v(dout) at=$&tp
 let wrong_reads = (dout_first gt half) + (dout_virgin gt half) + (dout_programmed lt half)
 echo "wrong_reads = $&wrong_reads"
+* the shifted cells against the reference over the gap before their reads after a column change, and
+* the reference cell's floating gate while its row is read, for the trip search
+let gap_virgin = t4 + tpre_d
+let gap_virgin_end = gap_virgin + tgap_d
+let gap_programmed = t6 + tpre_d
+let gap_programmed_end = gap_programmed + tgap_d
+meas tran cell_virgin avg i(vdatacolumn) from=$&gap_virgin to=$&gap_virgin_end
+meas tran ref_virgin avg i(vrefcolumn) from=$&gap_virgin to=$&gap_virgin_end
+meas tran fg_ref_read avg v(xref.fg3) from=$&gap_virgin to=$&gap_virgin_end
+meas tran cell_programmed avg i(vdatacolumn) from=$&gap_programmed to=$&gap_programmed_end
+meas tran ref_programmed avg i(vrefcolumn) from=$&gap_programmed to=$&gap_programmed_end
+let ratio_virgin = cell_virgin/ref_virgin
+let ratio_programmed = cell_programmed/ref_programmed
+let iref_ua = ref_programmed*1e6
+print ratio_virgin ratio_programmed iref_ua fg_ref_read
 * settling of sin after each column select, to 5 mV of its level when evaluate starts. the end of
 * evaluate is no reference: once dout has resolved, the decision pulls sin by up to 7 mV (ff_hot)
 let settle_slack_ns = 1e9

@@ -1,64 +1,80 @@
-sensetrip, sense_amp alone, the cell-to-reference current ratio at which its decision turns
-.include $ROOT/cells/sense_amp.spice
+sensetrip, the sense amplifier's trip at the operating point of a read in the macro
+.include $ROOT/tests/cases/stored_state.inc
 
-* fixed phases near the timing unit's at tt (readpath, tt: precharge 236 ns, gap 36 ns, evaluate
-* 284 ns), so that every corner reads with the same time to integrate
-.param tpre=240n tgap=35n tsae=280n tper=590n edge=2n
-* reference current of the stored state at tt, and the ratio steps: 36 reads from 0.70 to 1.40
-.param iref=0.72u rstart=0.70 rstep=0.02
+* the derated phases and the reference cell's floating-gate level during a read of its row come from
+* the read-path bench's runs (benches/readpath.py)
+.param edge=2n tread=5n ratio=1
 
 vdda vdda 0 {vdd}
 
-vpre pre_s 0 pulse(0 {vdd} 0 {edge} {edge} {tpre-edge} {tper})
+.include $ROOT/benches/bias_standin.inc
+
+* phases
+* the row drivers stay in their evaluate phase with row 3 selected, where the operating point is
+* defined and the wordline sits at the read level. the operating point starts the sense amplifier in
+* the end of a precharge
+vprerows prerows 0 0
+vpre pre_s 0 pwl(0 {vdd} {tread} {vdd} {tread+edge} 0)
 rpre pre_s pre 1k
-vsae sae_s 0 pulse(0 {vdd} {tpre+tgap} {edge} {edge} {tsae-edge} {tper})
+vsae sae_s 0 pulse(0 {vdd} {tread+tgap_d} {edge} {edge} {tsae_d-edge} 1)
 rsae sae_s sae 1k
+vrow3 row3 0 {vdd}
+xrows 0 0 0 row3 0 0 0 0 0 0 0 0 0 0 0 0 vdda prerows vbn
++ wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle sl vdda 0 row_drivers_merged
 
-* cell and reference as current sources into the sense inputs. the cell current steps up by one
-* ratio step at the start of each precharge, through a 2 ns edge, and holds through the read
-bcell vdda sin i={iref}*({rstart} + {rstep}*(floor(time/{tper}) - 1 + min((time - {tper}*floor(time/{tper}))/{edge}, 1)))
-irefcell vdda sref {iref}
-* each input carries a bitline and the mux: the extracted column puts 27 ff of wire on bl, and
-* its sixteen drains and the mux about as much again
-cbl sin 0 80f
-cblr sref 0 80f
-
-cdout dout 0 5f
+* columns
+* column 0 holds no conducting cell on row 3, and its bitline takes a copy of the reference column's
+* current at the given ratio instead
+vc0 c0 0 {vdd}
+xdata bl0 sl0 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle vdda 0 otp_column_merged
+fcell vdda bl0 vrefcolumn {ratio}
+xref blrcell slr wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle vdda 0 otp_column_merged
+vrefcolumn blrcell blr 0
+xother blo sl1 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle vdda 0 otp_column_merged
+xmux c0 0 0 0 vdda sl vbn bl0 blo blo blo blr sl0 sl1 sl2 sl3 slr sin sref vdda 0 column_mux
 xsense sin sref pre sae 0 dout vdda 0 sense_amp
 
+* stored state
+* rows 0 and 12 of each merged column stand for its fifteen idle rows. a floating gate 0.3 v above vdda
+* keeps a cell off. the reference cell's floating gate starts where a read of its row holds it
+.ic v(xdata.fg0)={vdd + fg_virgin} v(xdata.fg3)={vdd + 0.3} v(xdata.fg12)={vdd + fg_virgin}
+.ic v(xref.fg0)={vdd + fg_ref} v(xref.fg3)={fg_ref_read} v(xref.fg12)={vdd + fg_ref}
+.ic v(xother.fg0)={vdd + fg_virgin} v(xother.fg3)={vdd + fg_prog} v(xother.fg12)={vdd + fg_virgin}
+
 .control
-save v(vdda) v(pre) v(sae) v(dout)
-* rstart, rstep and tper as the .param lines above; the run ends just after the last read's dout
-let rstart = 0.70
-let rstep = 0.02
-let tper = 590n
-let reads = 36
-let tstop = reads*tper + 60n
-tran 2n $&tstop
-let half = v(vdda)[0]/2
-* dout of read k, taken as the next precharge begins; a programmed cell, more current than the
-* reference, reads high. the trip lies between the last read low and the first read high
-let k = 0
-let first_high = -1
+save v(vdda) v(dout)
+* results are declared before the first run, because each run's own vectors are destroyed after it
+let half = 0
+let dout_high = 0
+
+* bisection of the copy's ratio, one read each. a programmed cell, more current than the reference,
+* reads high at the rise of pre that follows the evaluate. the reads change only the copy's gain, so
+* the circuit is loaded once for them all
+let low = 0.55
+let high = 1.8
+let tsample = 5n + 2*tgap_d + tsae_d + 5n
+let tstop = tsample + 1n
+let reads = 0
 let highs = 0
-while k < reads
-  let tsample = (k + 1)*tper + 1n
-  meas tran dout_k find v(dout) at=$&tsample
-  if dout_k > half
+while high/low > 1.005
+  let middle = sqrt(low*high)
+  alter fcell gain = $&middle
+  tran 5n $&tstop
+  meas tran dout_read find v(dout) at=$&tsample
+  let half = v(vdda)[0]/2
+  let dout_high = dout_read gt half
+  destroy all
+  if dout_high > 0
+    let high = middle
     let highs = highs + 1
-    if first_high < 0
-      let first_high = k
-    end
+  else
+    let low = middle
   end
-  let k = k + 1
+  let reads = reads + 1
 end
-* the reads must turn once, from all low to all high
-let turns_once = (first_high gt 0) and (highs eq reads - first_high)
-let trip_ratio = rstart + rstep*(first_high - 0.5)
-let trip_error_pct = 100*abs(trip_ratio - 1)
-if turns_once < 1
-  let trip_error_pct = 100
-end
-print first_high highs turns_once trip_ratio trip_error_pct
+let trip_ratio = sqrt(low*high)
+* a bracket that never moved holds no trip
+let bracketed = (highs gt 0) and (highs lt reads)
+print reads bracketed trip_ratio
 .endc
 .end

@@ -22,12 +22,15 @@ xnrd sref sref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58
 xnrm pg sref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos mirror of the reference current
-* 3.5/7 puts 24.5 um2 in each device (5.86 mv um gives 1.2 mv sigma each) at the floating-gate
-* device's w/l, so it runs at the same gm/id and leaves pg at least 0.4 v of nfet headroom at 1.5 v.
-* a 2/12 pair needed 1.47 v of vsg at sf_cold and pulled pg to vssa
-* drawn as two 1.75/7 fingers each, interleaved between dummies
+* the diode at 3.5/7 holds 24.5 um2 (5.86 mv um gives 1.2 mv sigma) at the floating-gate device's
+* w/l, so it runs at the same gm/id and leaves pg at least 0.4 v of nfet headroom at 1.5 v. a 2/12
+* pair needed 1.47 v of vsg at sf_cold and pulled pg to vssa.
+* the output copies 2.4/3.5 of the reference current, which puts the trip at 0.85 to 0.92 of the
+* reference over the corners, on the log-centre of the shifted cells' read currents (0.86 to 0.87).
+* at 1:1 the trip sat at 1.05 to 1.15, and the shifted programmed cell kept a third of the window
+* drawn as two fingers each (1.75/7 diode, 1.2/7 output), interleaved between dummies
 xpd pg pg vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=7 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xpm pe pg vdda vdda sky130_fd_pr__pfet_01v8 w=3.5 l=7 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xpm pe pg vdda vdda sky130_fd_pr__pfet_01v8 w=2.4 l=7 ad=0.696 as=0.696 pd=5.38 ps=5.38
 * switched with sae like the data side, so dec holds still while the latch closes.
 * left on, the reference current lifted dec by 0.8 v in the 6 ns before precharge and
 * the latch sometimes took the new level

@@ -145,7 +145,7 @@ set width 56.2
 
 # finger widths of the pfet mirror, diode and mirror
 set w_pd 1.75
-set w_pm 1.75
+set w_pm 1.2
 
 # mirror rows
 # two fingers a device, ordered dummy, diode, mirror, mirror, diode, dummy, with the drains

@@ -1,0 +1,34 @@
+"""The sense amplifier's trip, found by bisection at the phases and reference level of a read, and the read
+window that it leaves between the shifted cells. The read-path bench runs it after its own read."""
+import math
+from pathlib import Path
+
+import decks
+
+DECK = decks.ROOT / "benches/sensetrip.sp"
+NAMES = ["reads", "bracketed", "trip_ratio"]
+
+
+def trip(header, netlist, folder, phases, fg_ref_read, merged):
+    """The cell-to-reference ratio at which the decision turns; merged holds the blocks with idle rows merged."""
+    text = decks.deck(DECK, header, netlist, folder, params={**phases, "fg_ref_read": fg_ref_read}, lets=phases)
+    anchor = f".include {netlist}\n"
+    if anchor not in text:
+        raise decks.BenchError("the trip deck does not include the netlist")
+    found = decks.figures(decks.simulate(text.replace(anchor, anchor + merged, 1), Path(folder), "trip"), NAMES)
+    if found["bracketed"] != 1:
+        raise decks.BenchError(f"the trip lies outside the bisection's bracket (last ratio {found['trip_ratio']:.4g})")
+    return found["trip_ratio"]
+
+
+def window(ratio_programmed, ratio_virgin, trip_ratio):
+    """Both read margins in natural log units, and the trip's distance from the log-centre of the shifted
+    cells as a percentage of the distance from the centre to either cell."""
+    if not 0 < ratio_virgin < ratio_programmed or trip_ratio <= 0:
+        raise ValueError(f"no read window between {ratio_virgin:.4g} and {ratio_programmed:.4g}")
+    centre = math.sqrt(ratio_programmed * ratio_virgin)
+    half_window = math.log(ratio_programmed / centre)
+    return {"centre": centre,
+            "margin_programmed": math.log(ratio_programmed / trip_ratio),
+            "margin_virgin": math.log(trip_ratio / ratio_virgin),
+            "trip_offset_pct": 100 * abs(math.log(trip_ratio / centre)) / half_window}
