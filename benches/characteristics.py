@@ -71,7 +71,8 @@ FIGURES = [
     Figure("wrong reads of shifted cells, no mismatch", "", "readpath", CORE, row="read_nominal", count=True),
     Figure("wrong reads of shifted cells, 50 mismatch samples", "", "readpath", CORE, row="read_margin",
            count=True),
-    Figure("sense trip above equal currents", "%", "sensetrip", DRAWN, row="sense_trip"),
+    Figure("sense trip from the read window's log-centre, share of the half window", "%", "readpath", CORE,
+           row="sense_trip"),
     Figure("precharge left after the sense input settles", "ns", "readpath", CORE, row="sense_settle"),
     Figure("sense output 2 ms after done", "uV", "senseidle", DRAWN, row="sense_parked", scale=1e6,
            run_unit="V"),
@@ -169,7 +170,7 @@ def read_logs(folder, bench, name):
 # summary
 
 def corner_of(where):
-    corner = where.split()[0] if where.split() else ""
+    corner = where.replace(",", " ").split()[0] if where.split() else ""
     if corner not in CORNERS:
         raise CharacteristicsError(f"{where!r} names no corner of the run")
     return corner
@@ -318,12 +319,72 @@ def render(rows, commit):
     return "\n".join(lines) + "\n"
 
 
+# read margins
+
+MARGIN_LOGS = ["trip_ratio", "centre", "margin_programmed", "margin_virgin"]
+SIGMA_ROWS = ["margin_sigma_programmed", "margin_sigma_virgin"]
+
+
+def nominal_log(folder, bench, corner):
+    log = Path(folder) / bench / corner / "command.log"
+    if not log.is_file():
+        raise CharacteristicsError(f"{log} is missing")
+    return log
+
+
+def margin_rows(values, folder):
+    """A row a corner: the trip and the window's centre against the reference current, both read margins
+    of the run without mismatch, and each side's margin in sigma of its spread over the samples."""
+    sigmas = {}
+    for name in SIGMA_ROWS:
+        if name not in values:
+            raise CharacteristicsError(f"values.csv has no row {name}")
+        for where, value, _ in values[name]:
+            if not value > 0:
+                raise CharacteristicsError(f"row {name} at {where} is {value}, no spread")
+            sigmas[(name, corner_of(where))] = 1 / value
+    rows = []
+    for corner in CORNERS:
+        log = nominal_log(folder, "readpath", corner)
+        text = log.read_text(errors="replace")
+        found = [log_value(text, name, log) for name in MARGIN_LOGS]
+        missing = [name for name in SIGMA_ROWS if (name, corner) not in sigmas]
+        if missing:
+            raise CharacteristicsError(f"row {missing[0]} has no value at {corner}")
+        rows.append([corner] + [f"{value:.3f}" for value in found]
+                    + [f"{sigmas[(name, corner)]:.1f}" for name in SIGMA_ROWS])
+    return rows
+
+
+def render_margins(rows, commit):
+    lines = ["",
+             "Read margins",
+             "------------",
+             "",
+             f"The sense amplifier's trip and the read window of the CI sign-off run of commit {commit} "
+             "(readpath, extracted core). Ratios are to the reference cell's current, and a margin is the "
+             "natural log of the ratio between the trip and a shifted cell. The margins in sigma divide "
+             "each side's mean margin by its spread over 50 mismatch samples, which holds the mismatch of "
+             "the cells, the reference cell and the sense amplifier.",
+             "",
+             ".. list-table::",
+             "   :header-rows: 1",
+             ""]
+    header = ["corner", "trip", "window centre", "margin, programmed", "margin, virgin",
+              "programmed side (sigma)", "virgin side (sigma)"]
+    for cells in [header] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines.extend(f"     - {cell}" for cell in cells[1:])
+    return "\n".join(lines) + "\n"
+
+
 def build(run, figures=None):
     folder = spec_folder(run)
     values = read_values(folder / "values.csv")
     specs, benches = read_configuration(run)
     rows = [table_row(figure, values, specs, benches, folder) for figure in figures or FIGURES]
-    return render(rows, commit_of(run))
+    commit = commit_of(run)
+    return render(rows, commit) + render_margins(margin_rows(values, folder), commit)
 
 
 def main(argv=None):

@@ -9,11 +9,12 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
+import readpath  # noqa: E402
+import sensetrip  # noqa: E402
 
 ROOT = decks.ROOT
 TIMING = ROOT / "benches/model_timing.sp"
 CELLS = ROOT / "benches/cellstate.sp"
-SENSE = ROOT / "benches/sensetrip.sp"
 MODEL = ROOT / "build/rtl/model/model_tb"
 
 TIMING_NAMES = ["vsupply", "bias_ua", "bias_vgs_v", "resistor_ohm", "stage_ratio", "stage1_cap_ff",
@@ -105,7 +106,10 @@ def block_runs(header, netlist, folder, offsets, temperature_c):
 
     timing = block(TIMING, "timing", TIMING_NAMES)
     cell_figures = block(CELLS, "cells", CELL_NAMES)
-    trip_ratio = block(SENSE, "sense", ["trip_ratio"])["trip_ratio"]
+    phases = block(readpath.PHASES, "phases", readpath.PHASE_NAMES)
+    readpath.check_phases(phases)
+    trip_ratio = sensetrip.trip(header, netlist, folder, phases, cell_figures["gate_ref"],
+                                readpath.merged_blocks(Path(netlist).read_text()))
 
     gates = {state: cell_figures[f"gate_{state}"] for state in STATES}
     cells = gate_law(offsets, gates, cell_figures["vdda_read"], cell_figures["wlr_read"])

@@ -67,9 +67,14 @@ def summary(figure, lines, tmp_path, specs=SPECS):
     return characteristics.summarise(figure, by_corner)
 
 
-def make_run(tmp_path, lines):
+SIGMA_LINES = [f'margin_sigma_{side},"{corner}, sigma/mean of 50 samples",{value},,schematic'
+               for side, value in [("programmed", 0.08), ("virgin", 0.05)]
+               for corner in ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]]
+
+
+def make_run(tmp_path, lines, sigma_lines=SIGMA_LINES):
     run = tmp_path / "run"
-    write_values(run / "build/signoff/maaload/spec/values.csv", lines)
+    write_values(run / "build/signoff/maaload/spec/values.csv", lines + sigma_lines)
     (run / "signoff").mkdir(parents=True)
     (run / "signoff/maaload.toml").write_text(CONFIGURATION)
     (run / "signoff/maaload.limits.toml").write_text(LIMITS)
@@ -78,6 +83,10 @@ def make_run(tmp_path, lines):
         folder = run / "build/signoff/maaload/spec/timing" / corner
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"rise2 = 3.2e-06\nperiod_us = {period}\npre_ns = 236.7\n")
+        folder = run / "build/signoff/maaload/spec/readpath" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("trip_ratio = 0.9175\ncentre = 0.8714\nmargin_programmed = 0.4276\n"
+                                            "margin_virgin = 0.5307\n")
     return run
 
 
@@ -161,6 +170,16 @@ def test_run_writes_the_table_with_its_commit(tmp_path, monkeypatch):
     assert "     - 29.1 (ff_hot)\n     - 37.4\n     - 58.4 (ss_cold)\n     - us\n     - at most 80\n" in text
     assert "     - 0.468 (ff_hot)\n     - 0.595\n     - 0.911 (ss_cold)\n" in text
     assert "not yet measured, row model_load_time" in text
+    assert "   * - tt\n     - 0.917\n     - 0.871\n     - 0.428\n     - 0.531\n     - 12.5\n     - 20.0\n" in text
+
+
+def test_margins_need_every_corner_of_the_sigma_rows(tmp_path, monkeypatch, capsys):
+    run = make_run(tmp_path, load_lines(), [line for line in SIGMA_LINES if '"fs_hot' not in line
+                                            or "virgin" not in line])
+    monkeypatch.setattr(characteristics, "FIGURES", [LOAD_TIME])
+    monkeypatch.setattr(characteristics, "commit_of", lambda run: "abc1234")
+    assert characteristics.main([str(run), "--out", str(tmp_path / "characteristics.rst")]) == 1
+    assert "margin_sigma_virgin has no value at fs_hot" in capsys.readouterr().err
 
 
 def test_run_with_a_missing_row_writes_nothing(tmp_path, monkeypatch, capsys):

@@ -12,13 +12,11 @@ readpath now reads through the row_drivers block itself (schematic), with every 
 
 - read_margin: 0 wrong reads in 250 samples, as before (extracted core with schematic row drivers and column mux).
 - sense_settle fell from 69.6 ns to -93.4 ns at ff_hot under its old measure, which took the sense input's level at the end of evaluate as the settled level. At ff_hot in cycle 6, sin was within 0.7 mV of its level at the start of evaluate 34 ns before precharge ended, dout resolved about 80 ns into evaluate, and only then did the decision pull sin down by up to 7 mV. The reference is now sin when evaluate starts: 44.7 ns at ff_hot.
-- The planted fault reference_ratio (the pfet mirror of the reference copied 1.36 times too wide) was caught by read_nominal at ff_hot with the old rail, and is not caught by it at the macro's wordline level: the shifted programmed cell, 1.385 times the reference current, still reads right at every corner. A wrong mirror ratio eats margin before it makes a wrong read, so it is now caught by a row on the sense amplifier's trip (bench sensetrip, row sense_trip): the trip moves from 1.07 to 1.13 times the reference current to 1.33 to 1.37 times it.
-- A readpath sample now costs 17.2 s of one core at tt (2.8 s phases, 14.4 s read) and 14.7 s at ss_cold, against 10.3 and 12.0 s with the stand-in rail: the row drivers add 130 MOS devices to a read pass of about 350, and a read iteration takes 3.0 ms instead of 1.9 ms.
+- The planted fault reference_ratio (the pfet mirror of the reference copied 1.36 times too wide) was caught by read_nominal at ff_hot with the old rail, and is not caught by it at the macro's wordline level: the shifted programmed cell, 1.385 times the reference current, still reads right at every corner. A wrong mirror ratio eats margin before it makes a wrong read, so it was then caught by a row on the sense amplifier's trip (row sense_trip), which is how the planted mirror fault is caught today.
+- A readpath sample then cost 17.2 s of one core at tt (2.8 s phases, 14.4 s read) and 14.7 s at ss_cold, against 10.3 and 12.0 s with the stand-in rail: the row drivers add 130 MOS devices to a read pass of about 350, and a read iteration takes 3.0 ms instead of 1.9 ms.
 
 ## Trip of the sense amplifier
 
-The trip sits 7 to 13% above equal currents (sf_cold 1.07, ss_cold 1.09, tt 1.11, ff_hot and fs_hot 1.13; sensetrip, extracted sense_amp, 2% steps, the same at a 0.5 ns step at tt and ff_hot). The decision integrates the difference of the two currents on dec from its precharge at vdda, so dec must fall by the latch's threshold within evaluate, and a programmed cell needs a current above the reference by about C x dV / t_evaluate to read high. The shifted programmed cell then keeps 23% above the trip at ff_hot and the shifted virgin cell more than twice that distance below it. The trip is not centred yet; a smaller reference mirror ratio would move it, and read_margin shows the present margin is enough.
-
-A trial with the mirror at 0.8 of the reference current (xpm 2.8/7 against the diode's 3.5/7, schematic and layout, DRC and LVS clean) put the trip at 0.95 to 0.99 of equal currents (sensetrip, extracted, five corners), with read_margin at 0 wrong reads in 250 samples, read_nominal met, sense_settle 44.7 ns at ff_hot, and both words loaded with no bit error at ff_hot (load bench). With that base, the planted mirror copied 1.36 times too wide moves the trip only to 1.13 to 1.19, inside the 19% of the trip row, so centring the trip, the trip row's bound and the planted fault have to be settled together. The trial is not in the product.
+With the reference mirror at 1:1, as it was then, the trip sat 7 to 13% above equal currents (sensetrip with fixed phases and a 0.72 uA source, extracted sense_amp, 2% steps). A trial with the mirror at 0.8 put it at 0.95 to 0.99 with read_margin still at 0 wrong reads in 250 samples, but the planted mirror copied 1.36 times too wide then moved the trip only inside the trip row. The trip has since been centred in the read window with the mirror at 2.4/3.5 and a planted slip that doubles the mirror (note Sense amplifier trip off the read window's centre).
 
 A trial to make the read pass cheaper replaced the timing unit by a voltage source at its vbn. It saved 24% of a read pass, but the timing unit's outputs were left with only their load capacitors, the operating point failed its gmin and source stepping, and the floating gates started 0.7 V off their stored state, so the run read a shifted programmed cell wrong for a reason that has nothing to do with the circuit. It was dropped.

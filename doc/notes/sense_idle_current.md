@@ -1,6 +1,6 @@
 # Sense amplifier current after done
 
-The senseidle bench runs sense_amp alone through one evaluate that leaves q high, raises done with pre high and sae low, opens the stand-ins of the cell and reference currents, and runs on for 2 ms. xparkq holds q and dout at vssa for the whole time. The figures below come from `signoff sim signoff/maaload.toml senseidle` at each corner, on the schematic.
+The senseidle bench runs sense_amp alone through one evaluate that leaves q high, raises done with pre high and sae low, opens the stand-ins of the cell and reference currents, and runs on for 2 ms. xparkq holds q and dout at vssa for the whole time. The figures below come from `signoff sim signoff/maaload.toml senseidle` at each corner, on the schematic of the cell as first drawn, with every pfet at l=0.15.
 
 | corner | q before done (V) | dout_parked_v (V) | idle_na (nA) |
 |---|---|---|---|
@@ -12,9 +12,9 @@ The senseidle bench runs sense_amp alone through one evaluate that leaves q high
 
 Maximum steps of 0.1 us and 10 us gave the same idle current and a parked level under 0.2 mV at ff_hot and tt. With xparkq removed from a copy of the schematic the bench gave 1.8 V at tt and 0.40 V at ff_hot, so the row sense_parked fails without the park.
 
-An operating point with pre and done high, sae low and the stand-ins open (ff_hot, schematic) draws 91.7 nA from vdda. Almost all of it is subthreshold leakage of three off pfets at l=0.15, each into an nfet that is on.
+With every pfet at l=0.15, as the cell was first drawn, an operating point with pre and done high, sae low and the stand-ins open (ff_hot, schematic) drew 91.7 nA from vdda. Almost all of it was subthreshold leakage of three off pfets, each into an nfet that is on.
 
-| device | role after done | leakage at ff_hot |
+| device | role after done | leakage at ff_hot, l=0.15 |
 |---|---|---|
 | xpo (w=0.84) | output pull-up, dout low | 75.9 nA |
 | xpi | precharge inverter, pre high | 7.8 nA |
