@@ -1,7 +1,7 @@
 PYTHON ?= /usr/bin/python3
 CONFIG := signoff/maaload.toml
 
-.PHONY: all load sizing cases crossings pictures model-args model-sweep pytest test clean
+.PHONY: all load sizing cases crossings pictures waveform model-args model-sweep pytest test clean
 all: load
 
 include rtl/build.mk
@@ -41,6 +41,10 @@ pictures: layout
 	        -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
 	    test -s doc/layout/$$cell.png || { echo "pictures: no picture of $$cell"; exit 1; }; \
 	done
+
+# one read at tt for the datasheet, from a readpath run
+waveform: rtl layout
+	$(PYTHON) benches/bit_waveform.py
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
