@@ -14,8 +14,10 @@ sizing:
 	$(PYTHON) sizing/gmid.py --out build/sizing
 	$(PYTHON) sizing/delay.py --out build/sizing
 
-cases:
-	$(PYTHON) sizing/characterise.py
+# the stored state at tt on the drawn column, through its own configuration so that CI does not run it
+cases: layout
+	signoff sim signoff/cases.toml stored_state --corner tt --samples 0 -j 1 --out build/cases
+	cp build/cases/spec/stored_state/tt/stored_state.inc build/cases/spec/stored_state/tt/word_pattern.inc tests/cases/
 	$(PYTHON) tests/cases/logic_words.py
 
 crossings: rtl layout

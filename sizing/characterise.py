@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Floating-gate offsets of the stored states, read at tt through the row drivers."""
+"""Floating-gate offsets of the stored states, read at tt on the drawn column through the row drivers."""
 import argparse
 import math
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,9 +15,25 @@ ROOT = Path(__file__).resolve().parent.parent
 ROWS = 16
 COLUMNS = ["0", "1", "2", "3", "r"]
 DATA_COLUMNS = COLUMNS[:4]
-ROW_TIME = 0.5e-6
 ENABLE_TIME = 0.5e-6
+# the first row's bitline starts from its level with rd_en low, 0.3 v under the diode level, and a
+# cell near 0.1 ua needs about 1 us to lift it, so the first row gets four times the window of the others
+FIRST_ROW_TIME = 2e-6
+ROW_TIME = 0.5e-6
+PRECHARGE = 125e-9
+EDGE = 5e-9
+STEP = 2e-9
+LATE_WINDOW = (60e-9, 10e-9)
+EARLY_WINDOW = (160e-9, 110e-9)
+SETTLE_TOLERANCE = 0.01
+CHECK_TOLERANCE = 0.01
+CORRECTION_TOLERANCE = 0.002
+CHECK_RUNS = 3
 GENERATOR = "sizing/characterise.py"
+CONFIGURATION = "signoff/cases.toml"
+BENCH = "stored_state"
+ORDER = ["fg_prog", "fg_virgin", "fg_prog_shift", "fg_virgin_shift", "fg_ref"]
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def solve_monotonic(xs, ys, target):
@@ -39,6 +58,16 @@ def solve_monotonic(xs, ys, target):
     raise ValueError(f"target {target:.4g} lies outside the table ({low:.4g} to {high:.4g})")
 
 
+def log_slope(xs, ys):
+    """Least-squares slope of log(y) against x."""
+    logs = [math.log(y) for y in ys]
+    mean_x, mean_log = sum(xs) / len(xs), sum(logs) / len(logs)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise ValueError("the table needs two different x")
+    return sum((x - mean_x) * (value - mean_log) for x, value in zip(xs, logs)) / spread
+
+
 def bias_standin(node="vbn"):
     """The timing unit's bias branch, copied: ten res_xhigh_po_0p35 segments into an nfet diode."""
     lines = ["* timing-unit bias stand-in"]
@@ -52,36 +81,71 @@ def bias_standin(node="vbn"):
     return lines
 
 
-def read_deck(offsets, corner="tt"):
-    """A deck that reads every cell of five columns row by row; offsets[column][row] in volts."""
+def slot_start(slot):
+    return ENABLE_TIME if slot == 0 else ENABLE_TIME + FIRST_ROW_TIME + (slot - 1) * ROW_TIME
+
+
+def slot_end(slot):
+    return slot_start(slot + 1)
+
+
+def precharge_points(count):
+    """pre high through the reset and for 125 ns from each row change, as the timing unit gives it."""
+    points = [(0, "{vdd}"), (ENABLE_TIME + PRECHARGE, "{vdd}"), (ENABLE_TIME + PRECHARGE + 2e-9, "0")]
+    for slot in range(1, count):
+        change = slot_start(slot)
+        points += [(change - 2e-9, "0"), (change, "{vdd}"), (change + PRECHARGE, "{vdd}"),
+                   (change + PRECHARGE + 2e-9, "0")]
+    return points
+
+
+def pwl(points):
+    if len(points) == 1:
+        return points[0][1]
+    return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+
+
+def row_points(slot, count):
+    """Row select of the row read in slot of count; the first is selected from the reset on, the last
+    stays selected to the end."""
+    start, stop = slot_start(slot), slot_end(slot)
+    points = [(0, "{vdd}")] if slot == 0 else [(0, "0"), (start, "0"), (start + EDGE, "{vdd}")]
+    if slot < count - 1:
+        points += [(stop, "{vdd}"), (stop + EDGE, "0")]
+    return points
+
+
+def check_order(order):
+    if not order or len(set(order)) != len(order) or not set(order) <= set(range(ROWS)):
+        raise ValueError(f"read order {order} is not a list of distinct rows 0 to {ROWS - 1}")
+
+
+def read_deck(offsets, header, netlist, order=None, step=STEP):
+    """A deck that reads the cells of five columns row by row in the given order of rows (every row, from
+    row 0, by default); offsets[column][row] in volts. Rows left out of the order stay deselected."""
+    order = list(range(ROWS)) if order is None else list(order)
+    check_order(order)
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
+    netlist_text = Path(netlist).read_text()
     lines = ["stored-state characterisation, five columns read row by row",
-             f".lib {spice.KIT_LIB} {corner}",
-             f".include {spice.KIT_LIB.parent.parent.parent / 'libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'}",
-             f".include {ROOT / 'cells/otp_column.spice'}",
-             f".include {ROOT / 'cells/row_drivers.spice'}",
-             ".param vdd=1.8",
-             "vdda vdda 0 {vdd}", ""]
+             f".include {header}",
+             f".include {netlist}"]
+    if not spice.defines(netlist_text, "row_drivers"):
+        lines.append(f".include {ROOT / 'cells/row_drivers.spice'}")
+    if not spice.defines(netlist_text, "sky130_fd_sc_hd__buf_2"):
+        lines.append(f".include {spice.KIT_LIB.parents[3] / KIT_CELLS}")
+    lines += ["vdda vdda 0 {vdd}", ""]
     lines += bias_standin()
     lines += ["", "* read enable and rows through kit buffers, 5 ns edges through 1 kohm",
-              f"ven ensource 0 pwl(0 0 {ENABLE_TIME} 0 {ENABLE_TIME + 5e-9} {{vdd}})",
+              f"ven ensource 0 {pwl([(0, '0'), (ENABLE_TIME, '0'), (ENABLE_TIME + EDGE, '{vdd}')])}",
               "ren ensource enin 1k",
               "xbuf_en enin 0 0 vdda vdda rd_en sky130_fd_sc_hd__buf_2"]
     for row in range(ROWS):
-        start = ENABLE_TIME + row * ROW_TIME
-        stop = start + ROW_TIME
-        if row == 0:
-            lines.append(f"vrow0 rowsource0 0 pwl(0 {{vdd}} {stop} {{vdd}} {stop + 5e-9} 0)")
-        elif row == ROWS - 1:
-            lines.append(f"vrow{row} rowsource{row} 0 pwl(0 0 {start} 0 {start + 5e-9} {{vdd}})")
-        else:
-            lines.append(f"vrow{row} rowsource{row} 0 pwl(0 0 {start} 0 {start + 5e-9} {{vdd}} "
-                         f"{stop} {{vdd}} {stop + 5e-9} 0)")
+        source = pwl(row_points(order.index(row), len(order))) if row in order else "0"
+        lines.append(f"vrow{row} rowsource{row} 0 {source}")
         lines.append(f"rrow{row} rowsource{row} rowin{row} 1k")
         lines.append(f"xbuf_row{row} rowin{row} 0 0 vdda vdda row{row} sky130_fd_sc_hd__buf_2")
-    lines += ["", "* precharge high through the reset and rising with each row change",
-              f"vpre presource 0 pulse({{vdd}} 0 {ENABLE_TIME + 125e-9:.6g} 2n 2n {ROW_TIME - 129e-9:.6g} {ROW_TIME:.6g})",
-              "rpre presource pre 1k",
+    lines += ["", "* precharge", f"vpre presource 0 {pwl(precharge_points(len(order)))}", "rpre presource pre 1k",
               "", "xrow " + " ".join(f"row{row}" for row in range(ROWS)) + f" rd_en pre vbn {wordlines} sl vdda 0 row_drivers"]
     for column in COLUMNS:
         lines.append(f"xcol{column} bl{column} sl {wordlines} vdda 0 otp_column")
@@ -92,26 +156,32 @@ def read_deck(offsets, corner="tt"):
     for index, column in enumerate(COLUMNS):
         for row in range(ROWS):
             lines.append(f".ic v(xcol{column}.fg{row})={{vdd + ({offsets[index][row]:.6f})}}")
-    stop_time = ENABLE_TIME + ROWS * ROW_TIME
     lines += ["", ".control", "save " + " ".join(f"i(vsense{column})" for column in COLUMNS),
-              f"tran 2n {stop_time:.4g}"]
-    for row in range(ROWS):
-        end = ENABLE_TIME + (row + 1) * ROW_TIME
+              f"tran {step:.4g} {slot_end(len(order) - 1):.4g}"]
+    for slot, row in enumerate(order):
+        end = slot_end(slot)
         for column in COLUMNS:
-            lines.append(f"meas tran cell_{column}_{row} avg i(vsense{column}) from={end - 60e-9:.6g} to={end - 10e-9:.6g}")
+            for name, (first, last) in (("cell", LATE_WINDOW), ("early", EARLY_WINDOW)):
+                lines.append(f"meas tran {name}_{column}_{row} avg i(vsense{column}) "
+                             f"from={end - first:.6g} to={end - last:.6g}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_currents(text):
-    """Read currents in amperes from the deck's output, as currents[column][row]."""
-    names = [f"cell_{column}_{row}" for column in COLUMNS for row in range(ROWS)]
+def read_currents(text, rows=None):
+    """Read currents in amperes from the deck's output, as currents[column][index] for the rows given
+    (every row by default). A current that still moves by more than SETTLE_TOLERANCE between the two
+    windows before its row ends fails."""
+    rows = list(range(ROWS)) if rows is None else list(rows)
+    names = [f"{kind}_{column}_{row}" for kind in ("cell", "early") for column in COLUMNS for row in rows]
     found = spice.values(text, *names)
-    return [[found[f"cell_{column}_{row}"] for row in range(ROWS)] for column in COLUMNS]
-
-
-def simulate(offsets, folder):
-    return read_currents(spice.run(read_deck(offsets), folder))
+    for column in COLUMNS:
+        for row in rows:
+            late, early = found[f"cell_{column}_{row}"], found[f"early_{column}_{row}"]
+            if abs(late - early) > SETTLE_TOLERANCE * abs(late):
+                raise spice.SpiceError(f"column {column} row {row} has not settled: {early * 1e6:.4f} ua, "
+                                       f"then {late * 1e6:.4f} ua 100 ns later")
+    return [[found[f"cell_{column}_{row}"] for row in rows] for column in COLUMNS]
 
 
 def grid(low, high):
@@ -127,17 +197,33 @@ def flatten(offsets, currents):
     return xs, ys
 
 
+def wanted_currents(programmed):
+    return {"fg_prog": programmed, "fg_virgin": programmed / 10, "fg_prog_shift": programmed / 2,
+            "fg_virgin_shift": programmed / 10 * 2}
+
+
 def targets(xs, ys, programmed):
     """The x of the four states on one table, and the reference at the mean of programmed and virgin."""
-    result = {"fg_prog": solve_monotonic(xs, ys, programmed),
-              "fg_virgin": solve_monotonic(xs, ys, programmed / 10)}
+    result = {name: solve_monotonic(xs, ys, current) for name, current in wanted_currents(programmed).items()}
     result["fg_ref"] = (result["fg_prog"] + result["fg_virgin"]) / 2
-    result["fg_prog_shift"] = solve_monotonic(xs, ys, programmed / 2)
-    result["fg_virgin_shift"] = solve_monotonic(xs, ys, programmed / 10 * 2)
     return result
 
 
-def check_currents(currents, wanted, tolerance=0.03):
+def state_currents(measured):
+    """Each state's current as the mean over the 16 rows of its column of the check run."""
+    return {name: sum(measured[index]) / ROWS for index, name in enumerate(ORDER)}
+
+
+def row_ratios(measured):
+    """Programmed-to-virgin ratio at each row, from the check run's first two columns."""
+    return [programmed / virgin for programmed, virgin in zip(measured[0], measured[1])]
+
+
+def spread_pct(values):
+    return (max(values) - min(values)) / (sum(values) / len(values)) * 100
+
+
+def check_currents(currents, wanted, tolerance=CHECK_TOLERANCE):
     """Fails unless every state carries its wanted current and the reference lies between the shifts."""
     for name, target in wanted.items():
         if abs(currents[name] / target - 1) > tolerance:
@@ -148,13 +234,23 @@ def check_currents(currents, wanted, tolerance=0.03):
                          "outside the shifted cells")
 
 
-def stored_state_text(found, currents, run):
+def ratio_line(label, ratios):
+    return (f"* programmed-to-virgin ratio {label}, rows 0 to {len(ratios) - 1}: "
+            + " ".join(f"{ratio:.3f}" for ratio in ratios) + f" (spread {spread_pct(ratios):.2f}%)")
+
+
+def stored_state_text(found, currents, run, in_order=None, at_position=None):
     lines = [f"* generated by {GENERATOR} (do not edit), from {run}",
              "* floating-gate voltages with the array idle, as offsets from vdda",
-             "* read currents at tt: " + ", ".join(f"{name} {currents[name] * 1e6:.3f} ua" for name in currents),
-             "* set shifted=1 after this include to read programmed cells at half and virgin cells at twice",
-             "* their typical current",
-             ".param shifted=0"]
+             "* read currents at tt, mean of the 16 rows read in order: "
+             + ", ".join(f"{name} {currents[name] * 1e6:.3f} ua" for name in currents)]
+    if in_order:
+        lines.append(ratio_line("read in order", in_order))
+    if at_position:
+        lines.append(ratio_line("each row read first", at_position))
+    lines += ["* set shifted=1 after this include to read programmed cells at half and virgin cells at twice",
+              "* their typical current",
+              ".param shifted=0"]
     for name in ["fg_prog", "fg_virgin", "fg_ref", "fg_prog_shift", "fg_virgin_shift"]:
         lines.append(f".param {name}={found[name]:.5f}")
     lines.append(".param fg_one={fg_prog + shifted*(fg_prog_shift - fg_prog)}")
@@ -187,46 +283,109 @@ def pattern_text(run, prefix="xmacro"):
     return "\n".join(lines) + "\n"
 
 
+def environment(variables=None):
+    """The header, netlist, run folder and corner that signoff gives the bench; a missing one fails."""
+    variables = os.environ if variables is None else variables
+    try:
+        settings = {name: variables[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "corner")}
+    except KeyError as missing:
+        raise SystemExit(f"{missing.args[0]} is not set; make cases runs this script through signoff") from None
+    if settings["corner"] != "tt":
+        raise SystemExit(f"the stored state is set at tt, not at {settings['corner']}")
+    if not re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", Path(settings["header"]).read_text(), re.M | re.I):
+        raise SystemExit("the header turns mismatch on; the stored state is set without it")
+    return settings
+
+
+def block_view(netlist_text, name):
+    """'extracted' where the netlist's subcircuit carries capacitors, otherwise 'schematic'."""
+    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b", netlist_text, re.M | re.S | re.I)
+    if not found:
+        return "schematic"
+    return "extracted" if re.search(r"^c\S*\s", found.group(0), re.M | re.I) else "schematic"
+
+
+def run_description(settings, programmed_ua):
+    folder = Path(settings["dir"]).resolve()
+    folder = folder.relative_to(ROOT) if ROOT in folder.parents else folder
+    netlist_text = Path(settings["netlist"]).read_text()
+    views = ", ".join(f"{name} {block_view(netlist_text, name)}" for name in ("otp_column", "row_drivers"))
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "outside git"
+    return (f"bench {BENCH} of {CONFIGURATION} at tt in {folder} ({views}, commit {commit}), "
+            f"target {programmed_ua:g} ua")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--programmed-ua", type=float, default=2.0, help="programmed read current at tt")
-    parser.add_argument("--cases", default=str(ROOT / "tests/cases"), help="folder for the generated files")
-    parser.add_argument("--work", default=str(ROOT / "build/characterise"), help="run folders")
+    parser.add_argument("--step", type=float, default=STEP, help="transient step in seconds")
     args = parser.parse_args(argv)
-    work = Path(args.work)
+    settings = environment()
+    if block_view(Path(settings["netlist"]).read_text(), "otp_column") != "extracted":
+        raise SystemExit("the netlist holds no extracted otp_column; the stored state is set on the drawn column")
+    circuit = (settings["header"], settings["netlist"])
+    work = Path(settings["dir"])
     target = args.programmed_ua * 1e-6
+    wanted = wanted_currents(target)
+
+    def simulate(offsets, name, order=None):
+        deck = read_deck(offsets, *circuit, order=order, step=args.step)
+        return read_currents(spice.run(deck, work / name), order)
 
     # the current rises as the offset falls, so the search runs on the negated offset
     coarse = grid(-0.95, -0.25)
-    xs, ys = flatten(coarse, simulate(coarse, work / "coarse"))
+    xs, ys = flatten(coarse, simulate(coarse, "coarse"))
     found = {name: -value for name, value in targets([-x for x in xs], ys, target).items()}
 
     # each target again on a fine sweep of its own column, with the others near their states
-    order = ["fg_prog", "fg_virgin", "fg_prog_shift", "fg_virgin_shift", "fg_ref"]
-    wanted = {"fg_prog": target, "fg_virgin": target / 10, "fg_prog_shift": target / 2,
-              "fg_virgin_shift": target / 5}
-    fine = [[found[name] + (row - 7.5) * 0.002 for row in range(ROWS)] for name in order]
-    swept = simulate(fine, work / "fine")
-    for index, name in enumerate(order[:4]):
+    fine = [[found[name] + (row - 7.5) * 0.002 for row in range(ROWS)] for name in ORDER]
+    swept = simulate(fine, "fine")
+    slopes = {}
+    for index, name in enumerate(ORDER[:4]):
         found[name] = -solve_monotonic([-x for x in fine[index]], swept[index], wanted[name])
+        slopes[name] = log_slope(fine[index], swept[index])
     found["fg_ref"] = (found["fg_prog"] + found["fg_virgin"]) / 2
 
-    check = [[found[name]] * ROWS for name in order]
-    measured = simulate(check, work / "check")
-    run = f"a read of five columns at tt through row_drivers (schematic), target {args.programmed_ua:g} ua"
-    currents = {name: measured[index][ROWS // 2] for index, name in enumerate(order)}
-    ratio = currents["fg_prog"] / currents["fg_virgin"]
+    # every row read in order, with a correction from the fine sweep's slope where a mean is off
+    for attempt in range(CHECK_RUNS):
+        states = [[found[name]] * ROWS for name in ORDER]
+        measured = simulate(states, f"check{attempt}")
+        currents = state_currents(measured)
+        errors = {name: math.log(currents[name] / wanted[name]) for name in wanted}
+        if all(abs(error) < CORRECTION_TOLERANCE for error in errors.values()) or attempt == CHECK_RUNS - 1:
+            break
+        for name, error in errors.items():
+            found[name] -= error / slopes[name]
+        found["fg_ref"] = (found["fg_prog"] + found["fg_virgin"]) / 2
     check_currents(currents, wanted)
+    in_order = row_ratios(measured)
 
-    cases = Path(args.cases)
-    cases.mkdir(parents=True, exist_ok=True)
-    (cases / "stored_state.inc").write_text(stored_state_text(found, currents, run))
-    (cases / "word_pattern.inc").write_text(pattern_text(run))
+    # each row alone, read first after rd_en, so that positions compare at one read time
+    at_position = []
+    for row in range(ROWS):
+        alone = simulate(states, f"position{row}", [row])
+        at_position.append(alone[0][0] / alone[1][0])
+
+    ratio = currents["fg_prog"] / currents["fg_virgin"]
+    run = run_description(settings, args.programmed_ua)
+    (work / "stored_state.inc").write_text(stored_state_text(found, currents, run, in_order, at_position))
+    (work / "word_pattern.inc").write_text(pattern_text(run))
     for name, value in found.items():
         print(f"{name} = {value:.5f}")
     for name, value in currents.items():
         print(f"i_{name}_ua = {value * 1e6:.4f}")
-    print(f"ratio = {ratio:.3f}")
+    print(f"ratio = {ratio:.4f}")
+    print(f"check_runs = {attempt + 1}")
+    for row, value in enumerate(in_order):
+        print(f"ratio_order_row{row} = {value:.4f}")
+    print(f"ratio_order_spread_pct = {spread_pct(in_order):.3f}")
+    for row, value in enumerate(at_position):
+        print(f"ratio_position_row{row} = {value:.4f}")
+    print(f"ratio_position_spread_pct = {spread_pct(at_position):.3f}")
 
 
 if __name__ == "__main__":

@@ -34,6 +34,11 @@ def run(deck, folder=None, timeout=600):
     return text
 
 
+def defines(text, name):
+    """Whether a netlist's text holds a subcircuit of that name."""
+    return re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.MULTILINE | re.IGNORECASE) is not None
+
+
 def values(text, *names):
     """The figures printed as 'name = number'; every name asked for must be there exactly as a number."""
     found = {}
