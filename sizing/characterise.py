@@ -297,12 +297,20 @@ def environment(variables=None):
     return settings
 
 
-def block_view(netlist_text, name):
-    """'extracted' where the netlist's subcircuit carries capacitors, otherwise 'schematic'."""
-    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b", netlist_text, re.M | re.S | re.I)
+def subcircuit_lines(text, name):
+    """The element lines of a subcircuit, split into words, without comments, blank lines and its .ends."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
     if not found:
+        return None
+    return [line.split() for line in found.group(0).splitlines()[:-1] if line.strip() and not line.lstrip().startswith("*")]
+
+
+def block_view(netlist_text, name, cells=ROOT / "cells"):
+    """'schematic' where the netlist leaves the block out or holds it as its schematic, else 'extracted'."""
+    found = subcircuit_lines(netlist_text, name)
+    if found is None:
         return "schematic"
-    return "extracted" if re.search(r"^c\S*\s", found.group(0), re.M | re.I) else "schematic"
+    return "schematic" if found == subcircuit_lines((cells / f"{name}.spice").read_text(), name) else "extracted"
 
 
 def run_description(settings, programmed_ua):

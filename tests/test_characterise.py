@@ -351,9 +351,18 @@ def test_environment_fails_at_another_corner_or_with_mismatch(tmp_path):
         characterise.environment(settings(tmp_path, mismatch="1"))
 
 
-def test_block_views():
+def test_block_views(tmp_path):
+    (tmp_path / "row_drivers.spice").write_text("* drivers\n.subckt row_drivers a b\n\nxinv a b c d m w=1\n"
+                                               "cwire a 0 20f\n.ends\n")
+    (tmp_path / "otp_column.spice").write_text(".subckt otp_column bl sl\nxbit0 bl sl otp_bit\n.ends\n")
     text = (".subckt otp_column bl sl\nX0 bl sl a b m w=1\nCw1 bl sl 1f\n.ends otp_column\n"
-            ".subckt row_drivers a b\nxinv a b c d m w=1\n.ends\n")
-    assert characterise.block_view(text, "otp_column") == "extracted"
-    assert characterise.block_view(text, "row_drivers") == "schematic"
-    assert characterise.block_view(text, "sense_amp") == "schematic"
+            ".subckt row_drivers a b\nxinv a b c d m w=1\ncwire a 0 20f\n.ends row_drivers\n")
+    assert characterise.block_view(text, "otp_column", tmp_path) == "extracted"
+    assert characterise.block_view(text, "row_drivers", tmp_path) == "schematic"
+    assert characterise.block_view(text, "sense_amp", tmp_path) == "schematic"
+    assert characterise.block_view(text.replace("20f", "21f"), "row_drivers", tmp_path) == "extracted"
+
+
+def test_block_views_of_the_project():
+    schematic = (Path(__file__).resolve().parent.parent / "cells" / "otp_column.spice").read_text()
+    assert characterise.block_view(schematic, "otp_column") == "schematic"
