@@ -69,7 +69,8 @@ def deck(template, header, netlist, folder, params=None, lets=None):
         raise BenchError(f"{template.name} must start with its title line")
     netlist_text = Path(netlist).read_text()
     body = _project_lines(template, set())[1:]
-    circuit = "\n".join(body)
+    # comment lines may name a block, such as a generated include's run, without using it
+    circuit = "\n".join(line for line in body if not line.lstrip().startswith("*"))
     top = [lines[0], f".include {header}", f".include {netlist}"]
     top += [f".include {CELLS / (name + '.spice')}" for name in BLOCKS
             if not defines(netlist_text, name) and re.search(rf"\b{name}\b", circuit)]

@@ -36,6 +36,16 @@ def kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
 
 
+def test_a_comment_pulls_no_block_in(tmp_path, kit):
+    template = tmp_path / "bench.sp"
+    template.write_text("a test deck\n* read through otp_column and sense_amp\nxrow a b row_drivers\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sense_amp a\n.ends\n")
+    lines = decks.deck(template, "/run/header.spice", netlist, tmp_path).splitlines()
+    assert f".include {decks.CELLS / 'row_drivers.spice'}" in lines
+    assert not any(line.endswith("otp_column.spice") for line in lines)
+
+
 def test_deck_takes_the_netlist_and_the_missing_blocks(template, tmp_path, kit):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt sense_amp a\n.ends\n")
