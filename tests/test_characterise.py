@@ -202,6 +202,19 @@ def test_word_pattern_matches_the_generator():
     assert text == characterise.pattern_text(run)
 
 
+def test_generated_state_comes_from_the_drawn_column():
+    text = (Path(__file__).resolve().parent / "cases" / "stored_state.inc").read_text()
+    first = text.splitlines()[0]
+    assert "otp_column extracted" in first and "signoff/cases.toml" in first
+    for label in ("ratio read in order", "ratio each row read first"):
+        line = next(line for line in text.splitlines() if label in line)
+        values = [float(value) for value in re.search(r"rows 0 to 15: ([\d. ]+) \(", line).group(1).split()]
+        assert len(values) == 16
+        assert all(value == pytest.approx(10, rel=0.02) for value in values)
+        spread = float(re.search(r"spread ([\d.]+)%", line).group(1))
+        assert spread == pytest.approx(characterise.spread_pct(values), abs=0.01)
+
+
 # read schedule
 def fake_circuit(tmp_path, with_drivers=False):
     header = tmp_path / "header.spice"

@@ -43,7 +43,7 @@ def test_model_plusargs(tmp_path):
 
 def test_stored_state():
     state = logic.stored_state(logic.STORED_STATE.read_text())
-    assert state == {"fg_one": -0.90204, "fg_zero": -0.44789, "fg_ref": -0.67496}
+    assert state == {"fg_one": -0.90478, "fg_zero": -0.46276, "fg_ref": -0.68377}
     with pytest.raises(ValueError, match="fg_ref"):
         logic.stored_state(".param fg_prog=-0.9\n.param fg_virgin=-0.45\n")
 
