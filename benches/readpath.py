@@ -6,9 +6,9 @@ not paid for the whole read path. Both decks include the same header and netlist
 run at the same corner and seed. In two mismatch samples at ff_hot the unit's vbn agreed between the
 passes within 0.35 mV, against 3 mV from sample to sample.
 
-The read pass drives rows 3 and 12 alone. The other fourteen rows of the row drivers and of every column
-stay deselected and see the same voltages throughout, so the read deck takes both blocks from their own
-netlists with the idle rows merged into one row at fourteen times the multiplier.
+The read pass drives rows 3, 4 and 12 alone. The other thirteen rows of the row drivers and of every
+column stay deselected and see the same voltages throughout, so the read deck takes both blocks from their
+own netlists with the idle rows merged into one row at thirteen times the multiplier.
 """
 import re
 import sys
@@ -22,7 +22,7 @@ PHASES = ROOT / "benches/readpath_phases.sp"
 READ = ROOT / "benches/readpath.sp"
 PHASE_NAMES = ["tpre_d", "tsae_d", "tgap_d", "tper_d"]
 READ_NAMES = ["wrong_reads", "settle_slack_ns"]
-READ_ROWS = (3, 12)
+READ_ROWS = (3, 4, 12)
 MERGED_BLOCKS = ["row_drivers", "otp_column"]
 MERGED_SUFFIX = "_merged"
 # a node of one row: its wordline, row select or floating gate, or a node inside its cell or driver

@@ -31,81 +31,108 @@ xbias_source2 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.406 as=0.406 pd=3
 xbias_park vbn 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cvbn vbn 0 14f
 
-* sequence: row 3 from rd_en, so the shifted virgin cell is the first read, while the reference branch
-* starts from off (cycle 0). the data column is selected before rd_en, as the sequencer holds its first
-* column through reset, so its bitline starts parked with sin. the column before it then holds a programmed cell
-* for three bit periods, and the same cell is read again as sin steps down (cycle 4). row 12 follows
-* with a virgin neighbour for one period, then the shifted programmed cell as sin steps up (cycle 6).
-* a bitline's history can only help a programmed cell, so one period is enough before it
-vrow3 row3_s 0 pwl(0 0 {ton+ts} 0 {ton+ts+edge} {vdd} {ton+ts+5*tper_d} {vdd} {ton+ts+5*tper_d+edge} 0)
+* sequence, one read a period, with the selects switching ts after pre rises
+* cycle  row  column  cell                scored read
+* 0      3    data    shifted virgin      first read after rd_en, reference branch from off
+* 1      3    next    programmed
+* 2      4    next    shifted virgin      row change, sin steps down
+* 3      3    next    programmed
+* 4      3    data    shifted virgin      column change after three periods parked, sin steps down
+* 5      12   next    virgin
+* 6      12   data    shifted programmed  column change, sin steps up
+* 7      4    data    virgin
+* 8      12   data    shifted programmed  row change, sin steps up
+* the data column is selected before rd_en, as the sequencer holds its first column through reset,
+* so its bitline starts parked with sin. the macro changes rows from column 3 to a parked column 0,
+* but here a row change keeps its column, so the bitline and sin carry the last read's level into the
+* new row and step the whole way. a bitline's history can only help a programmed cell, so one period
+* is enough before it
+vrow3 row3_s 0 pwl(0 0 {ton+ts} 0 {ton+ts+edge} {vdd} {ton+ts+2*tper_d} {vdd} {ton+ts+2*tper_d+edge} 0
++ {ton+ts+3*tper_d} 0 {ton+ts+3*tper_d+edge} {vdd} {ton+ts+5*tper_d} {vdd} {ton+ts+5*tper_d+edge} 0)
 rrow3 row3_s row3 1k
-vrow12 row12_s 0 pwl(0 0 {ton+ts+5*tper_d} 0 {ton+ts+5*tper_d+edge} {vdd})
+vrow4 row4_s 0 pwl(0 0 {ton+ts+2*tper_d} 0 {ton+ts+2*tper_d+edge} {vdd} {ton+ts+3*tper_d} {vdd} {ton+ts+3*tper_d+edge} 0
++ {ton+ts+7*tper_d} 0 {ton+ts+7*tper_d+edge} {vdd} {ton+ts+8*tper_d} {vdd} {ton+ts+8*tper_d+edge} 0)
+rrow4 row4_s row4 1k
+vrow12 row12_s 0 pwl(0 0 {ton+ts+5*tper_d} 0 {ton+ts+5*tper_d+edge} {vdd} {ton+ts+7*tper_d} {vdd} {ton+ts+7*tper_d+edge} 0
++ {ton+ts+8*tper_d} 0 {ton+ts+8*tper_d+edge} {vdd})
 rrow12 row12_s row12 1k
-vc0 c0_s 0 pwl(0 {vdd} {ton+ts+tper_d} {vdd} {ton+ts+tper_d+edge} 0 {ton+ts+4*tper_d} 0 {ton+ts+4*tper_d+edge} {vdd} {ton+ts+5*tper_d} {vdd} {ton+ts+5*tper_d+edge} 0 {ton+ts+6*tper_d} 0 {ton+ts+6*tper_d+edge} {vdd})
+vc0 c0_s 0 pwl(0 {vdd} {ton+ts+tper_d} {vdd} {ton+ts+tper_d+edge} 0 {ton+ts+4*tper_d} 0 {ton+ts+4*tper_d+edge} {vdd}
++ {ton+ts+5*tper_d} {vdd} {ton+ts+5*tper_d+edge} 0 {ton+ts+6*tper_d} 0 {ton+ts+6*tper_d+edge} {vdd})
 rc0 c0_s c0 1k
-vc1 c1_s 0 pwl(0 0 {ton+ts+tper_d} 0 {ton+ts+tper_d+edge} {vdd} {ton+ts+4*tper_d} {vdd} {ton+ts+4*tper_d+edge} 0 {ton+ts+5*tper_d} 0 {ton+ts+5*tper_d+edge} {vdd} {ton+ts+6*tper_d} {vdd} {ton+ts+6*tper_d+edge} 0)
+vc1 c1_s 0 pwl(0 0 {ton+ts+tper_d} 0 {ton+ts+tper_d+edge} {vdd} {ton+ts+4*tper_d} {vdd} {ton+ts+4*tper_d+edge} 0
++ {ton+ts+5*tper_d} 0 {ton+ts+5*tper_d+edge} {vdd} {ton+ts+6*tper_d} {vdd} {ton+ts+6*tper_d+edge} 0)
 rc1 c1_s c1 1k
 vpre pre_s 0 pulse(0 {vdd} {ton} {edge} {edge} {tpre_d-edge} {tper_d})
 rpre pre_s pre 1k
 vsae sae_s 0 pulse(0 {vdd} {ton+tpre_d+tgap_d} {edge} {edge} {tsae_d-edge} {tper_d})
 rsae sae_s sae 1k
 
-* the row drivers, with every row but 3 and 12 deselected
-* benches/readpath.py merges the fourteen idle rows of the row drivers and of each column into one,
+* the row drivers, with every row but 3, 4 and 12 deselected
+* benches/readpath.py merges the thirteen idle rows of the row drivers and of each column into one,
 * which holds only while every idle row select is on ground and every idle wordline on wlidle
 vrden rden_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd})
 rrden rden_s rden 1k
-xrows 0 0 0 row3 0 0 0 0 0 0 0 0 row12 0 0 0 rden pre vbn
-+ wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle sl vdda 0 row_drivers_merged
+xrows 0 0 0 row3 row4 0 0 0 0 0 0 0 row12 0 0 0 rden pre vbn
++ wlidle wlidle wlidle wl3 wl4 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle sl vdda 0 row_drivers_merged
 
-* the data column, its reference, and the column read before it
-xdata bl0 sl0 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
-xref blr slr wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
-xnext bl1 sl1 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
+* the data column, its reference, and a second data column
+xdata bl0 sl0 wlidle wlidle wlidle wl3 wl4 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
+xref blr slr wlidle wlidle wlidle wl3 wl4 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
+xnext bl1 sl1 wlidle wlidle wlidle wl3 wl4 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
 
 * the two other columns of the mux as one programmed column, never selected, for their load on the
 * park and the wordlines
-xother blo sl2 wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
+xother blo sl2 wlidle wlidle wlidle wl3 wl4 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle vdda 0 otp_column_merged
 xmux c0 c1 0 0 rden sl vbn bl0 bl1 blo blo blr sl0 sl1 sl2 sl3 slr sin sref vdda 0 column_mux
 xsense sin sref pre sae 0 dout vdda 0 sense_amp
 
-* stored state: the targets on rows 3 and 12, a programmed neighbour on row 3, and every other data
-* cell programmed so that it leaks most. row 0 of each merged column stands for all fourteen idle rows
-.ic v(xdata.fg0)={vdd + fg_prog} v(xref.fg0)={vdd + fg_ref} v(xnext.fg0)={vdd + fg_virgin}
+* stored state: the targets and neighbours of the sequence, and every other data cell programmed so
+* that it leaks most. row 0 of each merged column stands for all thirteen idle rows
+.ic v(xdata.fg0)={vdd + fg_prog} v(xref.fg0)={vdd + fg_ref} v(xnext.fg0)={vdd + fg_prog}
 .ic v(xother.fg0)={vdd + fg_prog}
 .ic v(xdata.fg3)={vdd + fg_virgin_shift} v(xref.fg3)={vdd + fg_ref} v(xnext.fg3)={vdd + fg_prog}
 .ic v(xother.fg3)={vdd + fg_prog}
+.ic v(xdata.fg4)={vdd + fg_virgin} v(xref.fg4)={vdd + fg_ref} v(xnext.fg4)={vdd + fg_virgin_shift}
+.ic v(xother.fg4)={vdd + fg_prog}
 .ic v(xdata.fg12)={vdd + fg_prog_shift} v(xref.fg12)={vdd + fg_ref} v(xnext.fg12)={vdd + fg_virgin}
 .ic v(xother.fg12)={vdd + fg_prog}
 
 .control
 save v(vdda) v(sin) v(dout)
 let ton = 0.5u
-let tstop = ton + 7*tper_d + 50n
+let tstop = ton + 9*tper_d + 50n
 tran 20n $&tstop
 let half = v(vdda)[0]/2
 let ts = 1.5n
 * ts, as the .param above
-let t4 = ton + 4*tper_d
-let t6 = ton + 6*tper_d
-let tfirst = ton + tper_d + 5n
-let tv = ton + 5*tper_d + 5n
-let tp = ton + 7*tper_d + 5n
-meas tran dout_first find v(dout) at=$&tfirst
-meas tran dout_virgin find v(dout) at=$&tv
-meas tran dout_programmed find v(dout) at=$&tp
-let wrong_reads = (dout_first gt half) + (dout_virgin gt half) + (dout_programmed lt half)
+
+* reads, each sampled 5 ns after the next rise of pre
+let t1 = ton + tper_d + 5n
+let t3 = ton + 3*tper_d + 5n
+let t5 = ton + 5*tper_d + 5n
+let t7 = ton + 7*tper_d + 5n
+let t9 = ton + 9*tper_d + 5n
+meas tran dout_first find v(dout) at=$&t1
+meas tran dout_row_virgin find v(dout) at=$&t3
+meas tran dout_column_virgin find v(dout) at=$&t5
+meas tran dout_column_programmed find v(dout) at=$&t7
+meas tran dout_row_programmed find v(dout) at=$&t9
+let wrong_reads = (dout_first gt half) + (dout_row_virgin gt half) + (dout_column_virgin gt half)
+let wrong_reads = wrong_reads + (dout_column_programmed lt half) + (dout_row_programmed lt half)
 echo "wrong_reads = $&wrong_reads"
-* settling of sin after each column select, to 5 mV of its level when evaluate starts. the end of
-* evaluate is no reference: once dout has resolved, the decision pulls sin by up to 7 mV (ff_hot)
+
+* settling of sin after each scored row or column change, to 5 mV of its level when evaluate starts.
+* the end of evaluate is no reference: once dout has resolved, the decision pulls sin by up to 7 mV
+* (ff_hot)
 let settle_slack_ns = 1e9
 let sample = vector(length(time))
-* the column changes ts after pre rises, and the precharge left is counted from its end
+* the selects change ts after pre rises, and the precharge left is counted from its end
 * the step grows to 20 ns while sin settles, so the last exit from the band is interpolated between the
 * last sample outside it and the next. taken at the sample itself, the slack read 14 ns high at ff_hot
-foreach tcycle $&t4 $&t6
-  let tsel = $tcycle + ts
-  let tref = $tcycle + tpre_d + tgap_d
+foreach cycle 2 4 6 8
+  let tcycle = ton + $cycle*tper_d
+  let tsel = tcycle + ts
+  let tref = tcycle + tpre_d + tgap_d
   meas tran sin_ref find v(sin) at=$&tref
   let excess = abs(v(sin) - sin_ref) - 5m
   let outside = (excess gt 0) and (time ge tsel) and (time le tref)
@@ -121,7 +148,8 @@ foreach tcycle $&t4 $&t6
     end
     let last = time[index] + (tnext - time[index])*excess[index]/(excess[index] - enext)
   end
-  let slack = ($tcycle + tpre_d - last)*1e9
+  let slack = (tcycle + tpre_d - last)*1e9
+  echo "slack of cycle $cycle: $&slack ns"
   if slack < settle_slack_ns
     let settle_slack_ns = slack
   end

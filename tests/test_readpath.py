@@ -1,6 +1,8 @@
+import re
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -97,3 +99,85 @@ def test_read_deck_ties_every_idle_row_together():
             elif found:
                 idle.setdefault(found[1], set()).add(node)
         assert idle and all(len(nodes) == 1 and not nodes & read for nodes in idle.values()), words[0]
+
+
+TIMES = {"ton": 0.5e-6, "ts": 1.5e-9, "edge": 2e-9, "tper_d": PHASES["tper_d"], "vdd": 1.8}
+COLUMNS = {"c0": "xdata", "c1": "xnext"}
+# cycle by cycle: row, column, and for a scored read the state that it must read
+SEQUENCE = [(3, "c0", "fg_virgin_shift"), (3, "c1", None), (4, "c1", "fg_virgin_shift"), (3, "c1", None),
+            (3, "c0", "fg_virgin_shift"), (12, "c1", None), (12, "c0", "fg_prog_shift"), (4, "c0", None),
+            (12, "c0", "fg_prog_shift")]
+
+
+def deck_lines():
+    lines = []
+    for line in readpath.READ.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def selects():
+    """Each row and column select of the read deck as its pwl corners, (time, level)."""
+    found = {}
+    for line in deck_lines():
+        match = re.match(r"^v(row\d+|c\d)\s+\S+\s+0\s+pwl\((.*)\)\s*$", line)
+        if match:
+            words = match[2].split()
+            values = [eval(word.strip("{}"), {}, dict(TIMES)) for word in words]
+            found[match[1]] = list(zip(values[::2], values[1::2]))
+    return found
+
+
+def stored_states():
+    found = {}
+    for line in deck_lines():
+        for column, row, state in re.findall(r"v\((\w+)\.fg(\d+)\)=\{vdd \+ (\w+)\}", line):
+            found[column, int(row)] = state
+    return found
+
+
+def test_sequence_selects_one_row_and_one_column_a_cycle():
+    found = selects()
+    assert {name for name in found if name.startswith("row")} == {f"row{row}" for row in readpath.READ_ROWS}
+    for cycle, (row, column, _) in enumerate(SEQUENCE):
+        middle = TIMES["ton"] + (cycle + 0.5) * TIMES["tper_d"]
+        high = {name for name, corners in found.items() if numpy.interp(middle, *zip(*corners)) > 0.9}
+        assert high == {f"row{row}", column}, cycle
+    # every select switches ts after pre rises, as the array's selects follow it
+    starts = [TIMES["ton"] + cycle * TIMES["tper_d"] + TIMES["ts"] for cycle in range(len(SEQUENCE))]
+    for name, corners in found.items():
+        for (time, level), (following, next_level) in zip(corners, corners[1:]):
+            if level != next_level:
+                assert any(time == pytest.approx(start) for start in starts), name
+                assert following - time == pytest.approx(TIMES["edge"]), name
+
+
+def test_sequence_reads_each_data_change_across_rows_and_columns():
+    states = stored_states()
+    reads = [(row, column, states[COLUMNS[column], row]) for row, column, _ in SEQUENCE]
+    assert all(scored in (None, state) for (_, _, scored), (_, _, state) in zip(SEQUENCE, reads))
+    changes = set()
+    for (row, column, state), (next_row, next_column, next_state) in zip(reads, reads[1:]):
+        if next_state in ("fg_virgin_shift", "fg_prog_shift"):
+            kind = "row" if next_row != row else "column"
+            assert (next_row != row) != (next_column != column)
+            changes.add((kind, state, next_state))
+    assert changes == {("row", "fg_prog", "fg_virgin_shift"), ("row", "fg_virgin", "fg_prog_shift"),
+                       ("column", "fg_prog", "fg_virgin_shift"), ("column", "fg_virgin", "fg_prog_shift")}
+    # the idle row of every column is programmed, so that it leaks most
+    assert all(states[column, 0] == "fg_prog" for column in ("xdata", "xnext", "xother"))
+
+
+def test_every_scored_read_is_judged():
+    text = readpath.READ.read_text()
+    scored = [cycle for cycle, (_, _, state) in enumerate(SEQUENCE) if state]
+    assert len(re.findall(r"^meas tran dout_\w+ find v\(dout\)", text, re.MULTILINE)) == len(scored)
+    for cycle in scored:
+        sampled = "ton + tper_d + 5n" if cycle == 0 else f"ton + {cycle + 1}*tper_d + 5n"
+        assert re.search(rf"^let t{cycle + 1} = {re.escape(sampled)}$", text, re.MULTILINE), cycle
+    # sense_settle after every scored row or column change
+    assert re.search(r"^foreach cycle (.*)$", text, re.MULTILINE)[1].split() == [str(cycle) for cycle in scored[1:]]
+    assert re.search(rf"^let tstop = ton \+ {len(SEQUENCE)}\*tper_d", text, re.MULTILINE)
