@@ -14,8 +14,8 @@ import decks  # noqa: E402
 import readpath  # noqa: E402
 
 ROOT = decks.ROOT
-# the shifted programmed cell's read on row 12, after a column change (cycle 6 of the read deck)
-CYCLE = 6
+# the first read of row 12, a shifted programmed cell after a virgin one on row 4 (cycle 8 of the read deck)
+CYCLE = 8
 ROW = 12
 SIGNALS = [("pre", "pre"), ("sae", "sae"), (f"wl{ROW}", f"wl{ROW}"), ("xrows.wlr", "wlr"), ("sin", "sin"),
            ("sref", "sref"), ("xsense.dec", "dec"), ("dout", "dout")]
@@ -63,7 +63,7 @@ def plot(data, start, stop, out):
         axis.legend(loc="right", fontsize=8)
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time from the rise of pre (ns)")
-    axes[0].set_title("one read of a shifted programmed cell at tt (readpath, extracted core)", fontsize=10)
+    axes[0].set_title("first read of a new row, a shifted programmed cell, at tt (readpath, extracted core)", fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -109,7 +109,7 @@ def block_runs(header, netlist, folder, offsets, temperature_c):
     phases = block(readpath.PHASES, "phases", readpath.PHASE_NAMES)
     readpath.check_phases(phases)
     trip_ratio = sensetrip.trip(header, netlist, folder, phases, cell_figures["gate_ref"],
-                                readpath.merged_blocks(Path(netlist).read_text()))
+                                readpath.merged_blocks(Path(netlist).read_text(), sensetrip.READ_ROWS))
 
     gates = {state: cell_figures[f"gate_{state}"] for state in STATES}
     cells = gate_law(offsets, gates, cell_figures["vdda_read"], cell_figures["wlr_read"])

@@ -6,9 +6,9 @@ not paid for the whole read path. Both decks include the same header and netlist
 run at the same corner and seed. In two mismatch samples at ff_hot the unit's vbn agreed between the
 passes within 0.35 mV, against 3 mV from sample to sample.
 
-The read pass drives rows 3 and 12 alone. The other fourteen rows of the row drivers and of every column
-stay deselected and see the same voltages throughout, so the read deck takes both blocks from their own
-netlists with the idle rows merged into one row at fourteen times the multiplier.
+The read pass drives rows 3, 4 and 12 alone. The other thirteen rows of the row drivers and of every
+column stay deselected and see the same voltages throughout, so the read deck takes both blocks from their
+own netlists with the idle rows merged into one row at thirteen times the multiplier.
 """
 import re
 import sys
@@ -23,7 +23,7 @@ PHASES = ROOT / "benches/readpath_phases.sp"
 READ = ROOT / "benches/readpath.sp"
 PHASE_NAMES = ["tpre_d", "tsae_d", "tgap_d", "tper_d"]
 READ_NAMES = ["wrong_reads", "settle_slack_ns", "ratio_virgin", "ratio_programmed", "iref_ua", "fg_ref_read"]
-READ_ROWS = (3, 12)
+READ_ROWS = (3, 4, 12)
 MERGED_BLOCKS = ["row_drivers", "otp_column"]
 MERGED_SUFFIX = "_merged"
 # a node of one row: its wordline, row select or floating gate, or a node inside its cell or driver
@@ -138,14 +138,14 @@ def merged_block(name, library, read_rows=READ_ROWS):
     return "\n".join(lines) + "\n"
 
 
-def merged_blocks(netlist_text):
+def merged_blocks(netlist_text, read_rows=READ_ROWS):
     """Merged copies of the row drivers and the column, from signoff's netlist or, for a block that it
     leaves out, from the block's schematic."""
     library = {}
     for name in MERGED_BLOCKS:
         source = netlist_text if decks.defines(netlist_text, name) else (decks.CELLS / f"{name}.spice").read_text()
         library = {**subcircuits(source), **library}
-    return "".join(merged_block(name, library) for name in MERGED_BLOCKS)
+    return "".join(merged_block(name, library, read_rows) for name in MERGED_BLOCKS)
 
 
 def read_deck(header, netlist, folder, phases):
@@ -166,7 +166,7 @@ def main():
         read = decks.figures(decks.simulate(read_deck(header, netlist, folder, phases), folder, "read"),
                              READ_NAMES)
         trip_ratio = sensetrip.trip(header, netlist, folder, phases, read["fg_ref_read"],
-                                    merged_blocks(Path(netlist).read_text()))
+                                    merged_blocks(Path(netlist).read_text(), sensetrip.READ_ROWS))
         window = sensetrip.window(read["ratio_programmed"], read["ratio_virgin"], trip_ratio)
     except (decks.BenchError, ValueError, OSError) as error:
         print(f"readpath: {error}", file=sys.stderr)

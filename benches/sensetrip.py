@@ -1,17 +1,31 @@
 """The sense amplifier's trip, found by bisection at the phases and reference level of a read, and the read
 window that it leaves between the shifted cells. The read-path bench runs it after its own read."""
 import math
+import re
 from pathlib import Path
 
 import decks
 
 DECK = decks.ROOT / "benches/sensetrip.sp"
 NAMES = ["reads", "bracketed", "trip_ratio"]
+# the deck reads row 3 alone, so every other row of the row drivers and the columns is merged
+READ_ROWS = (3,)
+COLUMNS = ["xdata", "xref", "xother"]
+
+
+def unset_gates(text, merged):
+    """Floating gates of the merged column that the deck leaves without an initial condition, which the
+    operating point would put anywhere."""
+    gates = sorted(set(re.findall(r"\b(fg\d+)\b", merged)))
+    return [f"{column}.{gate}" for column in COLUMNS for gate in gates if f"v({column}.{gate})" not in text]
 
 
 def trip(header, netlist, folder, phases, fg_ref_read, merged):
     """The cell-to-reference ratio at which the decision turns; merged holds the blocks with idle rows merged."""
     text = decks.deck(DECK, header, netlist, folder, params={**phases, "fg_ref_read": fg_ref_read}, lets=phases)
+    unset = unset_gates(text, merged)
+    if unset:
+        raise decks.BenchError(f"the trip deck sets no floating-gate level on {', '.join(unset)}")
     anchor = f".include {netlist}\n"
     if anchor not in text:
         raise decks.BenchError("the trip deck does not include the netlist")

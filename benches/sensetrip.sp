@@ -35,11 +35,11 @@ xmux c0 0 0 0 vdda sl vbn bl0 blo blo blo blr sl0 sl1 sl2 sl3 slr sin sref vdda 
 xsense sin sref pre sae 0 dout vdda 0 sense_amp
 
 * stored state
-* rows 0 and 12 of each merged column stand for its fifteen idle rows. a floating gate 0.3 v above vdda
-* keeps a cell off. the reference cell's floating gate starts where a read of its row holds it
-.ic v(xdata.fg0)={vdd + fg_virgin} v(xdata.fg3)={vdd + 0.3} v(xdata.fg12)={vdd + fg_virgin}
-.ic v(xref.fg0)={vdd + fg_ref} v(xref.fg3)={fg_ref_read} v(xref.fg12)={vdd + fg_ref}
-.ic v(xother.fg0)={vdd + fg_virgin} v(xother.fg3)={vdd + fg_prog} v(xother.fg12)={vdd + fg_virgin}
+* row 0 of each merged column stands for its fifteen idle rows. a floating gate 0.3 v above vdda keeps
+* a cell off. the reference cell's floating gate starts where a read of its row holds it
+.ic v(xdata.fg0)={vdd + fg_virgin} v(xdata.fg3)={vdd + 0.3}
+.ic v(xref.fg0)={vdd + fg_ref} v(xref.fg3)={fg_ref_read}
+.ic v(xother.fg0)={vdd + fg_virgin} v(xother.fg3)={vdd + fg_prog}
 
 .control
 save v(vdda) v(dout)

@@ -37,3 +37,10 @@ def test_trip_outside_the_bracket_fails(monkeypatch, tmp_path):
     phases = {"tpre_d": 2.1e-7, "tsae_d": 2.6e-7, "tgap_d": 2.0e-8, "tper_d": 5.1e-7}
     with pytest.raises(decks.BenchError, match="outside the bisection's bracket"):
         sensetrip.trip(tmp_path / "header.spice", netlist, tmp_path, phases, 0.59, "")
+
+
+def test_every_merged_floating_gate_needs_a_level():
+    merged = ".subckt otp_column_merged bl sl wl0 wl3\nxbit0 bl sl wl0 fg0 vdda bit\nxbit3 bl sl wl3 fg3 vdda bit\n.ends\n"
+    text = ".ic v(xdata.fg0)=1 v(xdata.fg3)=1 v(xref.fg0)=1 v(xref.fg3)=1 v(xother.fg0)=1\n"
+    assert sensetrip.unset_gates(text, merged) == ["xother.fg3"]
+    assert sensetrip.unset_gates(text + ".ic v(xother.fg3)=1\n", merged) == []
