@@ -148,6 +148,21 @@ The release that ended in SIGNOFF PASS on both configurations was read by one re
      - the specification's supply limit held only for average words
      - Each data column has its own selectline, on only while the column is read, so only the selected cell and the reference cell conduct, and a quarter of the timing bias holds the park of the unselected bitlines. The word with every data cell programmed draws 8.50 uA at tt, and programmed_current is bounded below the largest programmed current at which that word still meets 15 uA (Supply current of the parked columns).
      - ``load.supply_avg_ua`` at words 0, 1 and 2 at tt (row supply_current), ``load.bit_errors`` at word 2 (row load_programmed), ``cellstate.iprog_ua`` (row programmed_current)
+   * - C13
+     - The sense amplifier tripped at 1.07 to 1.13 times the reference current while the shifted cells sat at 1.385 and 1/1.8 of it, so the read window's log-centre lay at 0.875 of the reference and the programmed side kept about a fifth of the window. Centring had been tried and dropped because the planted mirror fault then fell inside the trip row.
+     - thin read margin on the programmed side, and a design left weak to keep a fault caught
+     - The pfet mirror's output is 2.4/7 against its 3.5/7 diode, which puts the trip at 0.85 to 0.92 of the reference on a log-centre of 0.86 to 0.87, within 11% of the half window at every corner. sense_trip measures the trip's distance from the centre as a share of the half window (at most 50%), and the planted fault is a mirror copied at twice its width, which moves the trip onto the shifted programmed cell. Each read-path sample also prints both margins, and their spread over 50 samples at each corner gives each side's margin in sigma (Sense amplifier trip off the read window's centre).
+     - ``readpath.trip_offset_pct`` (row sense_trip), ``readpath.margin_programmed`` and ``readpath.margin_virgin`` (rows margin_sigma_programmed and margin_sigma_virgin, at least 7 sigma), read_margin, the planted fault reference_ratio
+   * - C15
+     - readpath never scored the first read of a new row after a change of data. Its row change went from a shifted virgin read to an unscored nominal virgin one, and the load bench's words put equal bits on both sides of every row change.
+     - read_margin blind at the row change
+     - readpath reads the first cell of a new row after a change of data in both directions, a shifted virgin cell after a programmed one and a shifted programmed cell after a virgin one, each on the column read before it, with the row change 1.5 ns after pre rises. sense_settle covers both row changes (Row changes in the read-path bench).
+     - ``readpath.wrong_reads`` (rows read_nominal, read_margin), ``readpath.settle_slack_ns`` (row sense_settle)
+   * - C16
+     - The trip bench ran every corner with the phases of tt and a fixed 0.72 uA reference current. At ff_hot the evaluate phase is about 190 ns and the reference current about 0.95 uA, so the trip row, the model's trip ratio and the mirror fault's catch were measured at an operating point the macro never reads at.
+     - trip row and model parameter off at the fast corners
+     - The trip is searched after each read-path run, at the phases of that run's own timing unit, against the reference cell of the drawn column held at the floating-gate level that the run read, with the row drivers, the bitlines and the column mux of the macro. The bisection runs in one ngspice run and keeps a mismatch sample's draw. The model's block runs take their trip ratio from the same search.
+     - ``readpath.trip_ratio`` at every corner and sample, the model's ``trip_ratio`` in the load bench
 
 Found in the project's own review
 ---------------------------------
@@ -165,4 +180,4 @@ Found in the project's own review
      - readpath read through a stand-in rail whose diode ran at three times the current density of the row drivers' rail, so every cell saw wlr 119 mV lower than in the macro, and a row change reached wlr directly. sense_settle took the sense input's level at the end of evaluate, after the decision has pulled it, and a reference mirror copied 1.36 times too wide was caught by read_nominal only through that gentler read.
      - read_margin, read_nominal and sense_settle judged on a read that the macro does not make
      - readpath reads through the row_drivers block (Read-path bench at the wrong wordline level). sense_settle measures against the sense input at the start of evaluate. The sense amplifier's trip has a bench and a row of its own, which catches the wrong mirror ratio.
-     - ``readpath.wrong_reads`` (rows read_nominal, read_margin, core_read), ``readpath.settle_slack_ns`` (row sense_settle), ``sensetrip.trip_error_pct`` (row sense_trip), the planted fault reference_ratio
+     - ``readpath.wrong_reads`` (rows read_nominal, read_margin, core_read), ``readpath.settle_slack_ns`` (row sense_settle), ``readpath.trip_offset_pct`` (row sense_trip), the planted fault reference_ratio

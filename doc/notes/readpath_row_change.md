@@ -34,7 +34,7 @@ sense_settle falls to 30.6 ns at ff_hot, set by the row change down. A programme
 
 At a 2 ns step ceiling instead of 20 ns, sense_settle came out 100.4 ns at tt and 29.3 ns at ff_hot, and sample 42 at ff_hot gave 21.0 ns (21.1 ns at 5 ns), with every read unchanged.
 
-A trial with the output devices of the reference mirror narrowed from 1.75 to 1.1 um a finger, which put the trip at 0.87 times the reference current at tt (sensetrip), read all five cells right at every corner without mismatch and in the 100 samples at tt and ff_hot. The trial is not in the product.
+The figures above are of the reference mirror at 1:1. With its output at 2.4/3.5, which centres the trip (note Sense amplifier trip off the read window's centre), the same bench read all five cells right at every corner without mismatch, and sense_settle came out 34.2 ns at ff_hot, again at the row change down (signoff sim on the merge of both changes, extracted core).
 
 ## Cost
 
