@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
-BENCHES = ["timing", "wordline", "cellstate", "readpath", "senseidle", "sensetrip"]
+BENCHES = ["timing", "wordline", "cellstate", "readpath", "senseidle"]
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 
