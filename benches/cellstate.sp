@@ -81,7 +81,8 @@ vpre presource 0 pulse({vdd} 0 {t0 + 125n} 2n 2n {tr - 129n} {tr})
 rpre presource pre 1k
 cpre pre 0 20f
 
-xrow row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre vbn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda 0 row_drivers
+* sae held low, so the fine switch of the row drivers follows pre alone
+xrow row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre 0 vbn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda 0 row_drivers
 
 * data column, reference column and a column that measures leakage, each on a sense-input diode
 xdata bl_data sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 otp_column

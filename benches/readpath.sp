@@ -55,7 +55,7 @@ rsae sae_s sae 1k
 * which holds only while every idle row select is on ground and every idle wordline on wlidle
 vrden rden_s 0 pwl(0 0 {ton} 0 {ton+edge} {vdd})
 rrden rden_s rden 1k
-xrows 0 0 0 row3 0 0 0 0 0 0 0 0 row12 0 0 0 rden pre vbn
+xrows 0 0 0 row3 0 0 0 0 0 0 0 0 row12 0 0 0 rden pre sae vbn
 + wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wl12 wlidle wlidle wlidle sl vdda 0 row_drivers_merged
 
 * the data column, its reference, and the column read before it

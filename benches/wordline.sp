@@ -5,11 +5,11 @@ row drivers switching rows under five columns of wordline load
 .param word=0
 
 * the rails start parked at vssa, as done leaves them, and the bias starts at tb. read enable and
-* the first row follow after exactly the minimum reset, then a row change every four bits. each row
-* source starts tlag after pre starts to rise, so the buffered row crosses mid-rail about 1.7 ns after
-* pre does, as the array's selects follow pre by 1 to 2 ns in the load bench (select_lag_ns). the measures
-* below repeat these times, so change both together
-.param tb=0.3u treset_min=3u bit=0.6u tpre=125n tlag=0
+* the first row follow after exactly the minimum reset, then a row change every four bits. the
+* measures below repeat these times, so change both together
+* the precharge tpre, the derated precharge tpre_d and the derated gap tgap come from the first
+* pass (benches/wordline.py)
+.param tb=0.3u treset_min=3u bit=0.6u edge=5n tlag=0
 .param ten={tb + treset_min} trow={4*bit}
 
 vdda vdda 0 {vdd}
@@ -37,25 +37,34 @@ xbias_decap 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps
 cvbn vbn 0 5f
 .ic v(vbn)=0 v(xmacro.xrow.wlr)=0 v(xmacro.xrow.wlc)=0
 
-* precharge of the shortest allowed width in every bit, high through the reset
-vpre presource 0 pulse({vdd} 0 {ten + tpre} 2n 2n {bit - tpre - 2n} {bit})
-rpre presource pre 1k
+* precharge in every bit, high through the reset, and evaluate between the derated gaps tgap
+* pre and every row come through the same kit buffer from sources that switch together (tlag = 0),
+* so a new row reaches the row drivers with pre's rising edge (row_lag_ns), the earliest row that
+* the sequencer's minimum output delay allows. the load bench's rows follow pre by 1 to 2 ns
+* (select_lag_ns)
+vpre presource 0 pulse({vdd} 0 {ten + tpre} {edge} {edge} {bit - tpre - edge} {bit})
+rpre presource prein 1k
+xbuf_pre prein 0 0 vdda vdda pre sky130_fd_sc_hd__buf_2
 cpre pre 0 20f
+vsae saesource 0 pulse(0 {vdd} {ten + tpre + tgap} {edge} {edge} {bit - tpre - 2*tgap - edge} {bit})
+rsae saesource saein 1k
+xbuf_sae saein 0 0 vdda vdda sae sky130_fd_sc_hd__buf_2
+csae sae 0 20f
 
-* read enable and rows 0 to 3 in turn, through kit buffers on vccd, 5 ns edges through 1 kohm
-ven ensource 0 pwl(0 0 {ten} 0 {ten + 5n} {vccd})
+* read enable and rows 0 to 3 in turn, through kit buffers on vccd
+ven ensource 0 pwl(0 0 {ten} 0 {ten + edge} {vccd})
 ren ensource enin 1k
 xbuf_en enin 0 0 vccd vccd rd_en sky130_fd_sc_hd__buf_2
-vrow0 rowsource0 0 pwl(0 0 {ten} 0 {ten + 5n} {vccd} {ten + trow + tlag} {vccd} {ten + trow + tlag + 5n} 0)
+vrow0 rowsource0 0 pwl(0 0 {ten} 0 {ten + edge} {vccd} {ten + trow + tlag} {vccd} {ten + trow + tlag + edge} 0)
 rrow0 rowsource0 rowin0 1k
 xbuf_row0 rowin0 0 0 vccd vccd row0 sky130_fd_sc_hd__buf_2
-vrow1 rowsource1 0 pwl(0 0 {ten + 1*trow + tlag} 0 {ten + 1*trow + tlag + 5n} {vccd} {ten + 2*trow + tlag} {vccd} {ten + 2*trow + tlag + 5n} 0)
+vrow1 rowsource1 0 pwl(0 0 {ten + 1*trow + tlag} 0 {ten + 1*trow + tlag + edge} {vccd} {ten + 2*trow + tlag} {vccd} {ten + 2*trow + tlag + edge} 0)
 rrow1 rowsource1 rowin1 1k
 xbuf_row1 rowin1 0 0 vccd vccd row1 sky130_fd_sc_hd__buf_2
-vrow2 rowsource2 0 pwl(0 0 {ten + 2*trow + tlag} 0 {ten + 2*trow + tlag + 5n} {vccd} {ten + 3*trow + tlag} {vccd} {ten + 3*trow + tlag + 5n} 0)
+vrow2 rowsource2 0 pwl(0 0 {ten + 2*trow + tlag} 0 {ten + 2*trow + tlag + edge} {vccd} {ten + 3*trow + tlag} {vccd} {ten + 3*trow + tlag + edge} 0)
 rrow2 rowsource2 rowin2 1k
 xbuf_row2 rowin2 0 0 vccd vccd row2 sky130_fd_sc_hd__buf_2
-vrow3 rowsource3 0 pwl(0 0 {ten + 3*trow + tlag} 0 {ten + 3*trow + tlag + 5n} {vccd} {ten + 4*trow + tlag} {vccd} {ten + 4*trow + tlag + 5n} 0)
+vrow3 rowsource3 0 pwl(0 0 {ten + 3*trow + tlag} 0 {ten + 3*trow + tlag + edge} {vccd} {ten + 4*trow + tlag} {vccd} {ten + 4*trow + tlag + edge} 0)
 rrow3 rowsource3 rowin3 1k
 xbuf_row3 rowin3 0 0 vccd vccd row3 sky130_fd_sc_hd__buf_2
 vrow4 rowsource4 0 0
@@ -98,8 +107,8 @@ xbuf_row15 rowin15 0 0 vccd vccd row15 sky130_fd_sc_hd__buf_2
 * row drivers with the four data columns and the reference column, bitlines on sense-input diodes.
 * every column sits on the shared selectline, where the macro switches on only the read one, so each
 * row change here moves the channel charge of five read cells instead of two
-.subckt wordline_load row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre vbn vdda vssa
-xrow row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre vbn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda vssa row_drivers
+.subckt wordline_load row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre sae vbn vdda vssa
+xrow row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre sae vbn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda vssa row_drivers
 xcol0 bl0 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
 xsense0 bl0 bl0 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcol1 bl1 sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
@@ -111,10 +120,11 @@ xsense3 bl3 bl3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 xcolr blr sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vssa otp_column
 xsenser blr blr vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
-xmacro row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre vbn vdda 0 wordline_load
+xmacro row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre sae vbn vdda 0 wordline_load
 
 .control
-save v(vdda) i(vdda) v(vbn) v(xmacro.xrow.wlr) v(xmacro.xrow.wlc) v(xmacro.wl1) v(xmacro.sl)
+save v(vdda) v(vccd) i(vdda) v(vbn) v(xmacro.xrow.wlr) v(xmacro.xrow.wlc) v(xmacro.wl1) v(xmacro.sl)
++ v(pre) v(row1) v(xmacro.xrow.fineb) v(xmacro.xrow.coarseb) v(xmacro.xrow.coarse)
 tran 10n 13.3u
 let vd = v(vdda)[0]
 let wlr = v(xmacro.xrow.wlr)
@@ -163,6 +173,25 @@ let wl_fall_ns = (fall_end - fall_start)*1e9
 let wl_rise_ns = (rise_end - rise_start)*1e9
 print wl_fall_ns wl_rise_ns
 
+* lag of row 1 behind pre as it is selected, and the time that both switches of wlx are open
+* before that rise of pre and after the fall that follows it, each from the last gate of one switch
+* to turn off to the first gate of the other to turn on, at half rail
+let half = vd/2
+let row_half = v(vccd)[0]/2
+meas tran pre_rise when v(pre)=$&half rise=1 td=$&select
+meas tran row_rise when v(row1)=$&row_half rise=1 td=$&select
+let row_lag_ns = (row_rise - pre_rise)*1e9
+let before = select - 0.3u
+meas tran fine_off when v(xmacro.xrow.fineb)=$&half rise=1 td=$&before
+meas tran coarse_on when v(xmacro.xrow.coarseb)=$&half fall=1 td=$&before
+meas tran coarse_off when v(xmacro.xrow.coarse)=$&half fall=1 td=$&coarse_on
+meas tran fine_on when v(xmacro.xrow.fineb)=$&half fall=1 td=$&coarse_off
+let wlx_gap_ns = (coarse_on - fine_off)*1e9
+if (fine_on - coarse_off)*1e9 lt wlx_gap_ns
+  let wlx_gap_ns = (fine_on - coarse_off)*1e9
+end
+print row_lag_ns wlx_gap_ns
+
 * rail step and settling at the first row after rd_en and at the three row changes, each against
 * wlr at the end of its row. settled means within 1 mv, which holds the floating gates to 0.6 mv at k = 0.55
 let wlr_step_mv = 0
@@ -192,5 +221,9 @@ repeat 4
   let change = change + 1
 end
 print wlr_step_mv wlr_settle_ns
+
+* settling against the derated precharge of the same corner
+let settle_slack_ns = tpre_d*1e9 - wlr_settle_ns
+print settle_slack_ns
 .endc
 .end

@@ -1,8 +1,11 @@
 .subckt row_driver row wl wlx vdda vssa
 xinv_p selb row vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_n selb row vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the wordline swings between vdda and wlr, 0.6 to 1.1 v, where neither device alone conducts at every corner
-xpass_n wl row wlx vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the wordline swings between vdda and wlr, 0.6 to 1.1 v, where neither device alone conducts at every corner.
+* lvt, because at 1.5 v, 105 c and slow process a regular nfet with its source near 0.6 v hardly conducts, and
+* the selected wordline then reached wlc too late to settle within the shortest precharge. a deselected row
+* holds its gate 0.6 v or more below wlx, so the lower threshold adds no leakage
+xpass_n wl row wlx vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * l=0.25, because fifteen deselected rows leak through this device into wlx
 xpass_p wl selb wlx vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * on deselection the pull-up meets the pass gate's pfet for one inverter delay, and that charge
@@ -11,7 +14,7 @@ xpass_p wl selb wlx vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2
 xpullup wl row vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends row_driver
 
-.subckt row_drivers row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre vbn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda vssa
+.subckt row_drivers row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15 rd_en pre sae vbn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sl vdda vssa
 
 * read enable
 xenp rd_enb rd_en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,10 +63,13 @@ xcwlr wlr vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * sink gates float on a mim from wlc, so a dumped wordline lifts them with it and the sinks pull
 * wlc back down as a diode would, hard at first and to within a few mv of its rest level. in every
 * other phase the gates are refreshed from vbn
-xdiodec0 wlc wlc ds vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiodec1 wlc wlc ds vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiodec2 wlc wlc ds vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiodec3 wlc wlc ds vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the diodes have a cut switch of their own, at the density of the wlr one. on a shared one the
+* dump cut off the wlc diodes, the drop across the switch fell and wlr rose by up to 1 mv
+xcutc dsc pk vdda vdda sky130_fd_pr__pfet_01v8 w=1.34 l=0.25 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xdiodec0 wlc wlc dsc vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiodec1 wlc wlc dsc vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiodec2 wlc wlc dsc vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiodec3 wlc wlc dsc vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkc0 wlc sinkg vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkc1 wlc sinkg vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkick wlc sinkg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -75,27 +81,68 @@ xparkc wlc pk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xisolate_s vbn vdda vbs vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * phase of the shared wordline node wlx
-* wlx is on wlc for the whole precharge and on wlr for the whole evaluate, so every switch of wlx
-* falls on an edge of pre. the row changes a few ns after pre rises, so a new wordline always lands
-* on wlc first, and wlc has the precharge to pull it back to wlr's level before the fine switch
-* closes. with rd_en low both switches are open and wlx is held at vdda
-* coarseb = pre nand rd_en
+* wlx is on wlc during precharge and on wlr during evaluate, and never on both. each switch closes
+* only once the other has opened and a slow stage after it has switched, so the rails are never
+* joined through wlx. the fine switch closes after pre falls and opens as soon as evaluate ends,
+* a non-overlap gap of the timing unit before pre rises, so a row that changes with pre's edge
+* finds wlr already cut off. with sae held low it opens from pre alone, one gate after pre rises.
+* with rd_en low both switches are open and wlx is held at vdda
+xpreb_p preb pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreb_n preb pre vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* evaluated, set by sae and cleared by pre
+xevaluated_pa evaluated_a pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xevaluated_pb evaluated evaluatedb evaluated_a vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xevaluated_na evaluated pre vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xevaluated_nb evaluated evaluatedb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xevaluatedb_pa evaluatedb_a sae vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xevaluatedb_pb evaluatedb evaluated evaluatedb_a vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xevaluatedb_na evaluatedb sae vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xevaluatedb_nb evaluatedb evaluated vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fineb = not (preb and rd_en and coarse_open and (evaluatedb or sae))
+xfineb_pa fineb preb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfineb_pb fineb rd_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfineb_pc fineb coarse_open vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfineb_pd fineb_d evaluatedb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfineb_pe fineb sae fineb_d vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfineb_na fineb preb fineb_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfineb_nb fineb_a rd_en fineb_b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfineb_nc fineb_b coarse_open fineb_c vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfineb_nd fineb_c evaluatedb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfineb_ne fineb_c sae vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fine = not (pre or fineb)
+xfine_pa fine_a pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfine_pb fine fineb fine_a vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfine_na fine pre vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfine_nb fine fineb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* coarseb = not (pre and rd_en and fine_open)
 xcoarseb_pa coarseb pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcoarseb_pb coarseb rd_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcoarseb_na coarseb pre coarseb_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcoarseb_nb coarseb_a rd_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcoarseb_pc coarseb fine_open vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcoarseb_na coarseb fine_open coarseb_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcoarseb_nb coarseb_a rd_en coarseb_b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcoarseb_nc coarseb_b pre vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcoarse_p coarse coarseb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcoarse_n coarse coarseb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* fine = rd_en and not coarse, so it closes only after coarse has opened
-xfine_pa fine_a rd_enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfine_pb fine coarse fine_a vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfine_na fine rd_enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfine_nb fine coarse vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfineb_p fineb fine vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfineb_n fineb fine vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* open state of each switch, its pfet gate through a slow inverter and a fast one
+* the slow inverter charges a mos load through l=4 devices, which sets the gap between the switches
+xfine_slow_p fine_late fineb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfine_slow_n fine_late fineb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfine_load vssa fine_late vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfine_open_p fine_open fine_late vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfine_open_n fine_open fine_late vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcoarse_slow_p coarse_late coarseb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcoarse_slow_n coarse_late coarseb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcoarse_load vssa coarse_late vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcoarse_open_p coarse_open coarse_late vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcoarse_open_n coarse_open coarse_late vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * switches of wlx, l=0.25 pfets because after done they hold off vdda against the parked rails
-xtoc_n wlx coarse wlc vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the coarse nfet is lvt for the same reason as the rows' pass nfets
+xtoc_n wlx coarse wlc vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtoc_p wlx coarseb wlc vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the fine switch carries only what the coarse rail left, so it is small and injects little into wlr
 xtor_n wlx fine wlr vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -29,3 +29,8 @@ set_input_delay -clock clk -min 100 [get_ports reset]
 # so the outputs must settle within the first 10 ns of it
 set_output_delay -clock clk -max 90 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
+
+# the row drivers are judged with a row that reaches them with pre's rising edge, and pre
+# rises up to 1.74 ns after clk (timing unit with its loads in the macro, ss_cold), so a row
+# may change no earlier than 2 ns after clk
+set_output_delay -clock clk -min -2 [get_ports {row[*]}]

@@ -82,7 +82,7 @@ def read_deck(offsets, corner="tt"):
     lines += ["", "* precharge high through the reset and rising with each row change",
               f"vpre presource 0 pulse({{vdd}} 0 {ENABLE_TIME + 125e-9:.6g} 2n 2n {ROW_TIME - 129e-9:.6g} {ROW_TIME:.6g})",
               "rpre presource pre 1k",
-              "", "xrow " + " ".join(f"row{row}" for row in range(ROWS)) + f" rd_en pre vbn {wordlines} sl vdda 0 row_drivers"]
+              "", "xrow " + " ".join(f"row{row}" for row in range(ROWS)) + f" rd_en pre 0 vbn {wordlines} sl vdda 0 row_drivers"]
     for column in COLUMNS:
         lines.append(f"xcol{column} bl{column} sl {wordlines} vdda 0 otp_column")
         lines.append(f"vsense{column} bl{column} sense{column} 0")
