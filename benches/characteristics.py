@@ -78,6 +78,7 @@ FIGURES = [
     Figure("read-level drop V_R, vdda - wlr", "V", "wordline", CORE, log="vr_v"),
     Figure("wlr step on a row change", "mV", "wordline", CORE, row="wordline_step"),
     Figure("wlr settling after a row change", "ns", "wordline", CORE, row="wordline_settle"),
+    Figure("derated precharge left after wlr settles", "ns", "wordline", CORE, row="wordline_settle_derated"),
     Figure("start of the read-level rail after the bias starts", "us", "wordline", CORE, row="rail_start"),
     Figure("load time, real-number model", "us", "load", MODEL, log="model_load_time_us"),
     Figure("model load time against the transistors", "%", "load", "model against extracted core",

@@ -5,7 +5,7 @@ The first pass is the read-path bench's phase deck, so that wlr's settling after
 against the precharge of the same corner and seed, shortened by the resistor's temperature law. The
 second pass runs the row drivers with a precharge of that derated length, but never longer than the
 shortest precharge that the timing bench allows, so that the fixed settling row is judged as strictly as
-before at the slow corners.
+before at the slow corners, and with evaluate between the derated non-overlap gaps.
 """
 import sys
 from pathlib import Path

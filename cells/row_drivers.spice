@@ -9,7 +9,7 @@ xpass_n wl row wlx vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 * l=0.25, because fifteen deselected rows leak through this device into wlx
 xpass_p wl selb wlx vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * on deselection the pull-up meets the pass gate's pfet for one inverter delay, and that charge
-* lands on wlx, which is then on the coarse rail. l=0.25, because the selected row's pull-up leaks
+* lands on wlx, which is then cut off from wlr. l=0.25, because the selected row's pull-up leaks
 * into wlr, and at ff_hot with l=0.15 that moved wlr by 1 mV each time wlx changed rails
 xpullup wl row vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends row_driver

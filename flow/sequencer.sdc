@@ -31,6 +31,8 @@ set_output_delay -clock clk -max 90 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
 # the row drivers are judged with a row that reaches them with pre's rising edge, and pre
-# rises up to 1.74 ns after clk (timing unit with its loads in the macro, ss_cold), so a row
-# may change no earlier than 2 ns after clk
-set_output_delay -clock clk -min -2 [get_ports {row[*]}]
+# rises after clk by up to 0.61 ns at 1.8 to 1.98 v and up to 1.74 ns at 1.5 v (timing unit with
+# its loads in the macro). one value serves both libraries, so it is set for the fast one, where
+# the rows leave about 1.0 ns after clk. with -2 ns the flow found no hold buffer that kept setup
+# at the slow corner, and its hold slack there showed the rows leaving at least 3.4 ns after clk
+set_output_delay -clock clk -min -0.8 [get_ports {row[*]}]
