@@ -10,8 +10,8 @@ vdda vdda 0 {vdd}
 .include $ROOT/benches/bias_standin.inc
 
 * phases
-* the row drivers stay in their evaluate phase with row 3 selected, where the operating point is
-* defined and the wordline sits at the read level. the operating point starts the sense amplifier in
+* the row drivers stay in their evaluate phase with row 3 selected, their sae low so that wlx stays on
+* wlr, where the operating point is defined and the wordline sits at the read level. the operating point starts the sense amplifier in
 * the end of a precharge
 vprerows prerows 0 0
 vpre pre_s 0 pwl(0 {vdd} {tread} {vdd} {tread+edge} 0)
@@ -19,7 +19,7 @@ rpre pre_s pre 1k
 vsae sae_s 0 pulse(0 {vdd} {tread+tgap_d} {edge} {edge} {tsae_d-edge} 1)
 rsae sae_s sae 1k
 vrow3 row3 0 {vdd}
-xrows 0 0 0 row3 0 0 0 0 0 0 0 0 0 0 0 0 vdda prerows vbn
+xrows 0 0 0 row3 0 0 0 0 0 0 0 0 0 0 0 0 vdda prerows 0 vbn
 + wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle sl vdda 0 row_drivers_merged
 
 * columns

@@ -146,7 +146,7 @@ def read_deck(offsets, header, netlist, order=None, step=STEP):
         lines.append(f"rrow{row} rowsource{row} rowin{row} 1k")
         lines.append(f"xbuf_row{row} rowin{row} 0 0 vdda vdda row{row} sky130_fd_sc_hd__buf_2")
     lines += ["", "* precharge", f"vpre presource 0 {pwl(precharge_points(len(order)))}", "rpre presource pre 1k",
-              "", "xrow " + " ".join(f"row{row}" for row in range(ROWS)) + f" rd_en pre vbn {wordlines} sl vdda 0 row_drivers"]
+              "", "xrow " + " ".join(f"row{row}" for row in range(ROWS)) + f" rd_en pre 0 vbn {wordlines} sl vdda 0 row_drivers"]
     for column in COLUMNS:
         lines.append(f"xcol{column} bl{column} sl {wordlines} vdda 0 otp_column")
         lines.append(f"vsense{column} bl{column} sense{column} 0")
