@@ -11,7 +11,9 @@ vdda vdda 0 {vdd}
 
 * phases
 * the row drivers stay in their evaluate phase with row 3 selected, their sae low so that wlx stays on
-* wlr, where the operating point is defined and the wordline sits at the read level. the operating point starts the sense amplifier in
+* wlr, where the operating point is defined and the wordline sits at the read level. the latch that
+* lets the fine switch close is started cleared, as a precharge leaves it, because with pre and sae
+* both low the operating point could take either state. the operating point starts the sense amplifier in
 * the end of a precharge
 vprerows prerows 0 0
 vpre pre_s 0 pwl(0 {vdd} {tread} {vdd} {tread+edge} 0)
@@ -40,6 +42,7 @@ xsense sin sref pre sae 0 dout vdda 0 sense_amp
 .ic v(xdata.fg0)={vdd + fg_virgin} v(xdata.fg3)={vdd + 0.3}
 .ic v(xref.fg0)={vdd + fg_ref} v(xref.fg3)={fg_ref_read}
 .ic v(xother.fg0)={vdd + fg_virgin} v(xother.fg3)={vdd + fg_prog}
+.ic v(xrows.evaluated)=0 v(xrows.evaluatedb)={vdd}
 
 .control
 save v(vdda) v(dout)
