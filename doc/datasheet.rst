@@ -97,7 +97,7 @@ Operation
 
 Reset is high at power-up. It holds the timing unit in precharge and the sequencer at bit 0 while the bias of the timing unit runs, so the read-level rails come up during reset. When reset falls, rd_en rises, the shared selectline switches to vdda and reaches the reference column and column 0, and row 0 is selected. The timing unit then ends its first precharge and runs one cycle for each bit.
 
-During precharge (pre high) the sense amplifier's decision node is precharged, and the new row and column arrive 1 to 2 ns after pre rises. A data column's selectline is switched with its select, so only the selected cell and the reference cell conduct, and the unselected bitlines rest on a park node near the sense input's level. The sense inputs are never pulled to ground between bits, so a newly selected bitline only has to settle to the sense input's level. The shared wordline node sits on the coarse rail wlc for the whole precharge, so a row change dumps its charge there and not on wlr. During evaluate (sae high) the wordline node is on wlr, the selected cell and the reference cell of its row drive their bitlines, and the mirrored currents decide dout. The rising edge of pre (clk) stores dout in the output register and advances the bit counter. Bits are read column-fast, so a wordline changes once every four bits.
+During precharge (pre high) the sense amplifier's decision node is precharged, and the new row and column arrive with the rise of pre or shortly after it. A data column's selectline is switched with its select, so only the selected cell and the reference cell conduct, and the unselected bitlines rest on a park node near the sense input's level. The sense inputs are never pulled to ground between bits, so a newly selected bitline only has to settle to the sense input's level. The shared wordline node wlx leaves the read-level rail wlr when sae falls, a non-overlap gap before pre rises, and joins the coarse rail wlc only once that switch has opened, so a row change dumps its charge on wlc and never on wlr. After pre falls wlx leaves wlc and then joins wlr, and the two switches are never closed together. The sequencer's outputs change no earlier than 0.8 ns after clk (its SDC). During evaluate (sae high) the wordline node is on wlr, the selected cell and the reference cell of its row drive their bitlines, and the mirrored currents decide dout. The rising edge of pre (clk) stores dout in the output register and advances the bit counter. Bits are read column-fast, so a wordline changes once every four bits.
 
 The 64th rising edge of clk stores bit 63 and raises done. done parks the timing unit in precharge with every node at a rail, opens its bias resistor, drops rd_en (wordlines high, selectlines parked), parks the sense output and both rails at vssa, and releases word[63:0] to the trims. A later reset clears the word to zero and starts a new load.
 

@@ -127,7 +127,7 @@ The changes that the first circuit made to the plan were reviewed once more by r
 Review of the release
 ---------------------
 
-The release that ended in SIGNOFF PASS on both configurations was read by one reviewer with the specification, the netlists, the benches and the datasheet, and checked by runs outside the project's benches: a clean-clone CI, loads that the benches did not make, and variants of readpath. The cases C13 to C17 of that review are not covered yet and stand in signoff/pending.
+The release that ended in SIGNOFF PASS on both configurations was read by one reviewer with the specification, the netlists, the benches and the datasheet, and checked by runs outside the project's benches: a clean-clone CI, loads that the benches did not make, and variants of readpath. Each of its cases C13 to C17 is now covered by the bench and rows named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -153,6 +153,11 @@ The release that ended in SIGNOFF PASS on both configurations was read by one re
      - thin read margin on the programmed side, and a design left weak to keep a fault caught
      - The pfet mirror's output is 2.4/7 against its 3.5/7 diode, which puts the trip at 0.85 to 0.92 of the reference on a log-centre of 0.86 to 0.87, within 11% of the half window at every corner. sense_trip measures the trip's distance from the centre as a share of the half window (at most 50%), and the planted fault is a mirror copied at twice its width, which moves the trip onto the shifted programmed cell. Each read-path sample also prints both margins, and their spread over 50 samples at each corner gives each side's margin in sigma (Sense amplifier trip off the read window's centre).
      - ``readpath.trip_offset_pct`` (row sense_trip), ``readpath.margin_programmed`` and ``readpath.margin_virgin`` (rows margin_sigma_programmed and margin_sigma_virgin, at least 7 sigma), read_margin, the planted fault reference_ratio
+   * - C14
+     - At the start of every precharge the coarse switch of wlx closed three gate delays before the fine switch opened, so wlc and wlr were joined through wlx. Only the benches' 3 ns lag of the row outputs kept a new wordline's charge off wlr, and the sequencer's SDC set a minimum output delay of 0.
+     - wordline_step and read_word depended on a lag that nothing guaranteed
+     - The coarse and fine switches of wlx are a non-overlapping pair, each closing only after the other has opened and a slow stage after it has switched. The fine switch opens when sae falls, a non-overlap gap before pre rises, so a row that changes with pre's edge finds wlr already cut off. A first version that opened the fine switch from pre alone lost the race at ff, 1.8 V, 105 C, where the step decided how much charge reached wlr. The SDC keeps the rows from changing earlier than 0.8 ns after clk (Break before make on the shared wordline node).
+     - the wordline bench with pre, sae and the rows from one edge (``wordline.row_lag_ns``, ``wordline.wlx_gap_ns``, rows wordline_step and wordline_settle), the flow bench's hold rows
    * - C15
      - readpath never scored the first read of a new row after a change of data. Its row change went from a shifted virgin read to an unscored nominal virgin one, and the load bench's words put equal bits on both sides of every row change.
      - read_margin blind at the row change
@@ -163,6 +168,11 @@ The release that ended in SIGNOFF PASS on both configurations was read by one re
      - trip row and model parameter off at the fast corners
      - The trip is searched after each read-path run, at the phases of that run's own timing unit, against the reference cell of the drawn column held at the floating-gate level that the run read, with the row drivers, the bitlines and the column mux of the macro. The bisection runs in one ngspice run and keeps a mismatch sample's draw. The model's block runs take their trip ratio from the same search.
      - ``readpath.trip_ratio`` at every corner and sample, the model's ``trip_ratio`` in the load bench
+   * - C17
+     - wordline_settle held wlr's settling after a row change to a fixed 125 ns, while the read needs it inside the same condition's precharge shortened by the resistor's temperature law. At slow process, 1.5 V and 105 C with the resistors high wlr settled 257 ns after a row change against a simulated precharge of 269 ns, about 224 ns with the law.
+     - a row change read on a moving wordline at a corner of the specification's range
+     - The rows' pass nfets and the coarse nfet are lvt, so a selected wordline reaches wlc in time where the regular devices hardly conduct near 0.6 V, and the coarse rail's diodes have a cut switch of their own, so a dump on wlc no longer lifts wlr. The wordline bench takes its precharge from its own timing unit, derated by the temperature law, and that crossing is among the crossings (Read-level rail settling at low supply, slow process and heat).
+     - ``wordline.settle_slack_ns`` (row wordline_settle_derated) at every corner and at every crossing of the page Crossings, wordline_settle
 
 Found in the project's own review
 ---------------------------------

@@ -133,7 +133,8 @@ signoff, the sign-off command installed on this machine, is a tool the project n
 | `make layout` | draws sense_amp, timing_unit and otp_column with Magic into build/gds/ |
 | `make pictures` | writes the pictures of the drawn cells in doc/layout/ from their GDS, with `klayout -zz` (KLayout on PATH, nothing else) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst |
-| `make cases` | characterises the stored state and writes tests/cases/ |
+| `make cases` | characterises the stored state at tt on the extracted column, through the stored_state bench of signoff/cases.toml (about 3.5 minutes of one core), and writes tests/cases/ |
+| `make waveform` | runs readpath at tt and plots the first read of a new row (pre, sae, the wordline and wlr, sin and sref, dec, dout) to doc/bit_waveform.png, with matplotlib as for `make model-sweep` |
 | `make model` | builds the real-number model with its testbench top (Verilator) |
 | `make model-args` | writes the model's parameters at tt from the load bench's block runs to tests/cases/model_typical.args |
 | `make model-sweep` | runs the model over supply and temperature at tt and writes doc/model_sweep.csv and doc/model_sweep.png. It plots with matplotlib in /usr/bin/python3, which Debian's python3-matplotlib provides: `apt-get install python3-matplotlib` first |
@@ -149,9 +150,9 @@ signoff, the sign-off command installed on this machine, is a tool the project n
 | layout/ | one Magic script per drawn cell, and the make rules that run them |
 | rtl/ | the sequencer, its d_cosim wrapper, the real-number model and their build |
 | flow/ | the sequencer's OpenROAD design configuration, its SDC and the hook that reports slack at each corner |
-| benches/ | ngspice testbenches, each printing `name = value`; the load bench with the model's block runs and its co-simulation check, the two-pass read-path bench, the model sweep, the logic and flow benches, the module that assembles and runs their decks (decks.py), and the generator of the datasheet's characteristics |
+| benches/ | ngspice testbenches, each printing `name = value`; the load bench with the model's block runs and its co-simulation check, the read-path bench with its trip search (sensetrip), the wordline bench with its own timing unit's phases, the model sweep, the waveform plot, the logic and flow benches, the module that assembles and runs their decks (decks.py), and the generator of the datasheet's characteristics |
 | sizing/ | gm/ID and delay tables from ngspice sweeps (`make sizing`), and the stored-state characterisation (`make cases`) |
 | crossings/ | the configuration and runner of the crossing runs |
 | tests/ | the project's own tests, the planted faults in tests/faults/, and in tests/cases/ the generated stored state, word patterns and the model's parameters at tt |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| signoff/ | the two sign-off configurations, the stored state's characterisation configuration (cases.toml, not run by CI), the locked limits and the pending list |
 | doc/ | the datasheet with its generated characteristics and the model sweep, the design review table, the crossing results, the pictures of the drawn cells, and in doc/notes/ a note on each design failure met |
