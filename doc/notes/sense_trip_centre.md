@@ -21,6 +21,17 @@ The mirror's output device moved from 3.5/7 to 2.4/7 against its 3.5/7 diode. Tr
 
 The trip does not follow the mirror ratio in proportion, because part of it is the charge that dec must lose within evaluate. At 2.4/7 the smaller margin at the worst corner is 0.426 (programmed side at sf_cold) against 0.443 on the virgin side there, within one bisection step of the balance. The output device's area fell from 24.5 to 16.8 um2, so its threshold mismatch rose from 1.2 to 1.4 mV.
 
+## Bench failures met
+
+The trip deck starts each read from an operating point with its row already selected, and four ways of getting that operating point wrong gave a wrong trip without any error from ngspice.
+
+| seen | cause | fix |
+|---|---|---|
+| reference current of 1 nA, trip at the top of the bracket | the operating point was taken in a precharge, where the gates of the coarse rail's sinks float, so wlx sat at 1.25 V | the row drivers stay in evaluate with wlx on wlr, and only the sense amplifier starts in a precharge |
+| reference current of 0.17 nA with the wordline at the read level | the floating gates' initial conditions are idle levels, and an operating point with the row selected holds them there, out of reach of the wordline's coupling | the read-path run measures the reference cell's floating gate while its row is read, and the trip deck starts it there |
+| trip at 0.997 where the same circuit gave 0.909 | the merged columns keep row 12 apart, and its floating gates had no initial condition, so the operating point put them anywhere and their cells conducted | every row but the one read is merged, and the bench fails when a floating gate of a merged column has no initial condition |
+| no trip inside the bracket at two corners | the row drivers' latch that lets the fine switch close has two states with pre and sae both low | the deck starts the latch cleared, as a precharge leaves it |
+
 ## Fault
 
 The planted mirror fault of the 1:1 design (output 1.36 times too wide) moves a centred trip by less than half of the half window, so it is now a slip that a netlist or layout mistake gives: the output copied at twice its width, as a multiplier of two would make it. The trip then moves to 1.28 to 1.43, onto the shifted programmed cell, 86 to 102% of the half window from the centre (sense_trip allows 50%).
