@@ -360,7 +360,7 @@ def margin_rows(values, folder):
 def render_margins(rows, commit):
     lines = ["",
              "Read margins",
-             "------------",
+             "^^^^^^^^^^^^",
              "",
              f"The sense amplifier's trip and the read window of the CI sign-off run of commit {commit} "
              "(readpath, extracted core). Ratios are to the reference cell's current, and a margin is the "

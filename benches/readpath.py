@@ -9,6 +9,10 @@ passes within 0.35 mV, against 3 mV from sample to sample.
 The read pass drives rows 3, 4 and 12 alone. The other thirteen rows of the row drivers and of every
 column stay deselected and see the same voltages throughout, so the read deck takes both blocks from their
 own netlists with the idle rows merged into one row at thirteen times the multiplier.
+
+After the read, the sense amplifier's trip is searched at the same phases and against the reference cell at
+the floating-gate level that the read measured (sensetrip.py), and the bench prints the read window that the
+trip leaves between the shifted cells of the read.
 """
 import re
 import sys

@@ -10,11 +10,9 @@ vdda vdda 0 {vdd}
 .include $ROOT/benches/bias_standin.inc
 
 * phases
-* the row drivers stay in their evaluate phase with row 3 selected, their sae low so that wlx stays on
-* wlr, where the operating point is defined and the wordline sits at the read level. the latch that
-* lets the fine switch close is started cleared, as a precharge leaves it, because with pre and sae
-* both low the operating point could take either state. the operating point starts the sense amplifier in
-* the end of a precharge
+* the row drivers stay in evaluate with row 3 selected and their sae low, so that wlx stays on wlr, the
+* operating point is defined and the wordline sits at the read level. the sense amplifier starts at the
+* end of a precharge
 vprerows prerows 0 0
 vpre pre_s 0 pwl(0 {vdd} {tread} {vdd} {tread+edge} 0)
 rpre pre_s pre 1k
@@ -42,6 +40,8 @@ xsense sin sref pre sae 0 dout vdda 0 sense_amp
 .ic v(xdata.fg0)={vdd + fg_virgin} v(xdata.fg3)={vdd + 0.3}
 .ic v(xref.fg0)={vdd + fg_ref} v(xref.fg3)={fg_ref_read}
 .ic v(xother.fg0)={vdd + fg_virgin} v(xother.fg3)={vdd + fg_prog}
+* the row drivers' latch that lets the fine switch close starts cleared, as a precharge leaves it.
+* with pre and sae both low the operating point could take either state
 .ic v(xrows.evaluated)=0 v(xrows.evaluatedb)={vdd}
 
 .control

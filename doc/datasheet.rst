@@ -210,13 +210,21 @@ Run cbde696 met every row, and its verdict is SIGNOFF PASS for both the macro an
 Read margin
 -----------
 
-The reference cell is the cell of the same row in a fifth column, the same drawn column as the data columns. Its floating-gate offset from vdda is the mean of the programmed and virgin offsets (-0.675 V between -0.902 V and -0.448 V, set at tt on the schematic column), so it reads midway between them. The offsets stay fixed at every corner. Because the reference cell shares the wordline, the shared selectline (through a twin of the data column's switch), the read-level rail and the temperature of the cell it is compared with, a change of supply, threshold or temperature moves both currents together. At tt the programmed cell reads 1.97 uA, the reference cell 0.694 uA and the virgin cell 0.179 uA, a ratio of 11.0 between programmed and virgin (cellstate, run cbde696, tt, extracted core). The reference current stays at 0.626 uA or more at every corner against at least 0.2 uA, so the decision fits in the evaluate phase.
+The reference cell is the cell of the same row in a fifth column, the same drawn column as the data columns. Its floating-gate offset from vdda is the mean of the programmed and virgin offsets (@FG_REF V between @FG_PROG V and @FG_VIRGIN V), so it reads midway between them in floating-gate voltage. The offsets were set at tt on the extracted column (make cases) and stay fixed at every corner. Because the reference cell shares the wordline, the shared selectline (through a twin of the data column's switch), the read-level rail and the temperature of the cell it is compared with, a change of supply, threshold or temperature moves both currents together. At tt the programmed cell reads @IPROG uA, the reference cell @IREF uA and the virgin cell @IVIRGIN uA, a ratio of @RATIO between programmed and virgin (cellstate, run @RUN, tt, extracted core). The reference current stays at @IREF_MIN uA or more at every corner against at least 0.2 uA, so the decision fits in the evaluate phase.
 
-The margin is judged on shifted cells: programmed cells at half and virgin cells at twice their typical read current, with the floating-gate offsets found at tt and kept at every corner. At tt the shifted cells read 0.974 uA and 0.373 uA against the reference's 0.694 uA (cellstate, run cbde696, tt, extracted core). Referred to the floating gate, the nearer shifted cell sits 44.5 mV from the reference at tt and 34.8 mV at sf_cold, against at least 16 mV (row gate_margin, extracted core).
+The margin is judged on shifted cells: programmed cells at half and virgin cells at twice their typical read current, with the floating-gate offsets found at tt and kept at every corner. At tt the shifted cells read @IPROG_SHIFT uA and @IVIRGIN_SHIFT uA against the reference's @IREF uA (cellstate, run @RUN, tt, extracted core). Referred to the floating gate, the nearer shifted cell sits @MARGIN_TT mV from the reference at tt and @MARGIN_MIN mV at sf_cold, against at least 16 mV (row gate_margin, extracted core).
 
-The sense amplifier mirrors the cell current against the reference current onto a decision node precharged to vdda, so a programmed cell must exceed the reference by a small current to pull the node through the inverter's threshold within evaluate. Its trip sits 7% (sf_cold) to 13% (ff_hot and fs_hot) above equal currents (sensetrip, run cbde696, extracted). The row sense_trip allows at most 19%, half the distance to the nearer shifted cell (38% above the reference), and leaves the other half for mismatch.
+The sense amplifier mirrors the cell current against 0.69 of the reference current (a pfet mirror of 2.4/7 on a 3.5/7 diode) onto a decision node precharged to vdda, so a programmed cell must exceed that copy by a small current to pull the node through the inverter's threshold within evaluate. The ratio sets the trip at the log-centre of the read window, the square root of the shifted cells' ratios to the reference, where the nearer of the two margins is widest. The trip is searched after every read-path run, at the phases of that run's own timing unit and against the reference cell of the drawn column at the floating-gate level that the run read, with the row drivers, the bitlines and the column mux of the macro: the data bitline carries a copy of the reference column's current, and the copy's ratio is bisected to 0.5% in one ngspice run, which keeps a mismatch sample's draw. A margin is the natural log of the ratio between the trip and a shifted cell. The row sense_trip allows the trip's distance from the centre to reach at most half of the distance from the centre to either shifted cell, which leaves the other half for mismatch.
 
-Mismatch is judged by the readpath bench, which reads one data column against the reference column through the row drivers, the column mux and the sense amplifier, with the worst neighbour pattern and with the phases of its own timing unit at the same corner and sample, shortened by the resistor's temperature law where that shortens them. It reads a shifted virgin cell as the first bit after rd_en, with its column selected through reset as the sequencer holds it, the same cell again after three periods of a programmed neighbour, and then a shifted programmed cell after a virgin neighbour. Rows and columns change 1.5 ns after pre rises, as the array's selects follow pre in the load bench. The timing unit, the idle rows of the row drivers and of every column stand in as their bias branch and as merged rows, each of which moves sin, sref and wlr by less than 0.06 mV at ff_hot against the whole blocks (note Cost of a read-path sample). With 50 fixed-seed mismatch samples at each of the five corners it made no wrong read in 250 samples (row read_margin, run cbde696, extracted core). The device areas that set the mismatch are 8 um2 for the floating-gate device, 32 um2 for each NMOS sense diode and mirror and 24.5 um2 for each PMOS reference mirror device. The NMOS sense devices run at 1.7 to 1.8 times the floating-gate device's gm/ID, to hold the sense input at 0.60 to 0.71 V, and are sized so that each one's mismatch, referred to the floating gate, is about 1.1 mV.
+Mismatch is judged by the readpath bench, which reads one data column against the reference column through the row drivers, the column mux and the sense amplifier, with the worst neighbour pattern and with the phases of its own timing unit at the same corner and sample, shortened by the resistor's temperature law where that shortens them. It reads a shifted virgin cell as the first bit after rd_en, with its column selected through reset as the sequencer holds it, the same cell again after three periods of a programmed neighbour, and then a shifted programmed cell after a virgin neighbour. Across two row changes it reads a shifted virgin cell after a programmed one and a shifted programmed cell after a virgin one, each on the column read before it, so that the sense input steps the whole way. Rows and columns change 1.5 ns after pre rises, as the array's selects follow pre in the load bench. The timing unit, the idle rows of the row drivers and of every column stand in as their bias branch and as merged rows, each of which moves sin, sref and wlr by less than 0.06 mV at ff_hot against the whole blocks (note Cost of a read-path sample). With 50 fixed-seed mismatch samples at each of the five corners it made no wrong read in 250 samples (row read_margin, run @RUN, extracted core). The device areas that set the mismatch are 8 um2 for the floating-gate device, 32 um2 for each NMOS sense diode and mirror, 24.5 um2 for the PMOS reference diode and 16.8 um2 for its output. The NMOS sense devices run at 1.7 to 1.8 times the floating-gate device's gm/ID, to hold the sense input at 0.60 to 0.71 V, and are sized so that each one's mismatch, referred to the floating gate, is about 1.1 mV.
+
+Each sample also gives both margins with the mismatch of the cells, the reference cell and the sense amplifier: the shifted cells' ratios to the reference come from the gaps before the column-change reads of the same run, and the trip from its search. The table Read margins under Electrical characteristics gives, at each corner, the trip, the window's centre and both margins of the run without mismatch, and each side's margin in sigma, its mean over the 50 samples of the corner divided by their spread (rows margin_sigma_programmed and margin_sigma_virgin, at least 7 sigma, run @RUN, extracted core). The trip alone spreads by about 3% from sample to sample, mostly from the PMOS mirror, and the cells' ratio to the reference by about 1%.
+
+The figure shows the first read of a new row at tt, a shifted programmed cell after a virgin one (make waveform, a readpath run at tt on commit @RUN, extracted core). The new wordline falls from vdda onto the coarse rail during precharge, sin rises to the programmed cell's level and settles long before sae, and dec falls through the inverter's threshold about 45 ns into evaluate.
+
+.. figure:: bit_waveform.png
+
+   First read of a new row at tt: phases, the selected wordline and wlr, the sense inputs, the decision node and dout.
 
 Supply and standby currents
 ---------------------------
@@ -234,7 +242,7 @@ The real-number model (maaload_model) is SystemVerilog around the sequencer's ow
 
 Each phase is a fixed logic delay plus the ramp of one delay stage, C (vdda - V_switch) / (r I_bias), where r is the stage's mirror ratio and I_bias = (vdda - V_GS) / (R s) is the bias current through the resistor R. The factor s is the resistor's R(T)/R(25 C), 1 unless a bench applies the kit's temperature law. The start and the precharge use the second stage and the evaluate the first, and the two non-overlap gaps are one fixed length. The model holds the timing unit in precharge under reset and after done, and also while the bias has no headroom or vccd is below 1.28 V, the lowest supply of the kit's sky130_fd_sc_hd timing libraries. A cell's read current is an EKV interpolation in the floating gate's source-gate voltage during the read, V_SG = k (vdda - wlr) - g x, where x is the cell's floating-gate offset. A bit reads 1 where the selected cell's current exceeds the trip ratio times the current of its row's reference cell.
 
-Every corner-dependent parameter of the model is a plusarg, and a missing one stops the simulation. The load bench runs, at each corner and word that it loads and through the same netlists as its whole-circuit load, a timing-unit deck for R, V_GS, the stage capacitances, switching levels and logic delays, the cell bench for k, g and the read-level drop and for the EKV law fitted through the five read currents, and the sense trip bench for the trip ratio. It then loads the same word on the model and on the transistors, for the row model_load_time, which allows the model's load time to differ from the transistors' by at most 10% at every corner. In run cbde696 the model's load time was within 3.3% of the transistors' at every corner and word, the largest difference being at ff_hot (30.0 us against 29.1 us), and within 0.03% at ss_cold (58.33 us against 58.34 us). At tt it was 38.15 us against 37.52 us, with a start of 0.307 us against 0.298 us (load bench, checkerboard, extracted core for the block runs and the transistors). The model is slower where it differs most. Its phases come from the first cycle of the timing unit alone, and the cycles of the whole circuit run shorter on average: at tt the rising edges of clk in the load bench are 0.569 to 0.596 us apart, against 0.595 us for the timing unit alone (run cbde696). Which of the unit's loads in the macro or the settling after its first cycle makes the difference has not been separated. The model read every word with no bit error at every corner.
+Every corner-dependent parameter of the model is a plusarg, and a missing one stops the simulation. The load bench runs, at each corner and word that it loads and through the same netlists as its whole-circuit load, a timing-unit deck for R, V_GS, the stage capacitances, switching levels and logic delays, the cell bench for k, g and the read-level drop and for the EKV law fitted through the five read currents, and the trip search of the read-path bench, at the phases of its own timing unit, for the trip ratio. It then loads the same word on the model and on the transistors, for the row model_load_time, which allows the model's load time to differ from the transistors' by at most 10% at every corner. In run cbde696 the model's load time was within 3.3% of the transistors' at every corner and word, the largest difference being at ff_hot (30.0 us against 29.1 us), and within 0.03% at ss_cold (58.33 us against 58.34 us). At tt it was 38.15 us against 37.52 us, with a start of 0.307 us against 0.298 us (load bench, checkerboard, extracted core for the block runs and the transistors). The model is slower where it differs most. Its phases come from the first cycle of the timing unit alone, and the cycles of the whole circuit run shorter on average: at tt the rising edges of clk in the load bench are 0.569 to 0.596 us apart, against 0.595 us for the timing unit alone (run cbde696). Which of the unit's loads in the macro or the settling after its first cycle makes the difference has not been separated. The model read every word with no bit error at every corner.
 
 The planted bias fault, half the resistor's segments, moves the model as well as the circuit, because the model's bias current comes from the block run of the faulty timing unit. On a copy of commit 0879ec3 with that patch applied, the block runs of the model bench of that commit, which the load bench now makes, gave a model load time of 21.3 us at tt, 33.1 us at ss_cold and 16.5 us at ff_hot, against 38.1, 58.3 and 30.0 us without it (block runs without the whole-circuit load, run outside CI, extracted core for the block runs).
 
@@ -371,9 +379,7 @@ In run cbde696 each cell has no violation in Magic's full rules or in the kit's 
 Known limits
 ------------
 
-The sense trip is not centred. The sense amplifier trips at 1.07 to 1.13 times the reference current (sensetrip, run cbde696, extracted), so the shifted programmed cell keeps the thinner side of the margin. A trial with the reference mirror at 0.8 of the reference current centred the trip at 0.95 to 0.99 with no wrong read in 250 samples, but then the planted mirror fault (1.36 times too wide) moved the trip only to 1.13 to 1.19, inside the row's 19%. The mirror ratio, the row's bound and the fault have to be settled together (note Read-path bench at the wrong wordline level).
-
-The stored state was set at tt on the schematic column. On the drawn column the programmed-to-virgin read-current ratio at tt is 11.0 (cellstate, run cbde696, tt, extracted core) against the tenfold of the specification. A characterisation on the extracted column stopped because its coarse table of read current against offset was not monotonic, since the drawn cells differ by position. The stored state is a bench model of initial floating-gate voltages. The macro has no program or verify path, and charge loss is not modelled.
+The stored state is set at tt on the extracted column. Read in order from row 0, the programmed-to-virgin ratio falls from 10.11 to 9.99 over the sixteen rows, because the floating gates of rows still waiting drift by about 2 mV after rd_en rises, and read each as the first row it is 10.135 everywhere but row 0 (10.112), whose floating gate couples less to the selectline (make cases, extracted column, note First row of the stored-state characterisation). The stored state is a bench model of initial floating-gate voltages. The macro has no program or verify path, and charge loss is not modelled.
 
 ngspice leaves out the temperature coefficient of res_xhigh_po, so the bias resistor keeps one value at every temperature in simulation. Only the row load_time_derated, the phases of the readpath bench, the minimum reset width and the solid lines of the model sweep apply the kit's law. The derated load time is 69.5 us at ss_cold (timing bench, run cbde696, extracted).
 
