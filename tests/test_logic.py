@@ -42,8 +42,11 @@ def test_model_plusargs(tmp_path):
 
 
 def test_stored_state():
+    text = (".param shifted=0\n.param fg_prog=-0.90580\n.param fg_virgin=-0.46458\n.param fg_ref=-0.68519\n"
+            ".param fg_prog_shift=-0.75284\n.param fg_virgin_shift=-0.57284\n")
+    assert logic.stored_state(text) == {"fg_one": -0.90580, "fg_zero": -0.46458, "fg_ref": -0.68519}
     state = logic.stored_state(logic.STORED_STATE.read_text())
-    assert state == {"fg_one": -0.90478, "fg_zero": -0.46276, "fg_ref": -0.68377}
+    assert state["fg_one"] < state["fg_ref"] < state["fg_zero"] < 0
     with pytest.raises(ValueError, match="fg_ref"):
         logic.stored_state(".param fg_prog=-0.9\n.param fg_virgin=-0.45\n")
 
