@@ -38,4 +38,4 @@ The planted mirror fault of the 1:1 design (output 1.36 times too wide) moves a 
 
 ## Margin in sigma
 
-Each sample of readpath prints both margins, and the rows margin_sigma_programmed and margin_sigma_virgin take their spread over mean across the 50 samples of each corner. The trip alone spreads by about 3% (0.872 to 0.943 over six samples at tt), mostly from the pfet mirror, and the cells' ratio to the reference by about 1%. In `signoff sim signoff/maaload.toml readpath` on commit d41c781 (extracted core, 50 samples at each corner) the worst side kept 11.3 sigma (sf_cold), and read_margin read 0 of 250 wrong.
+Each sample of readpath prints both margins, and the rows margin_sigma_programmed and margin_sigma_virgin take their spread over mean across the 50 samples of each corner. The trip alone spreads by about 3% (0.872 to 0.943 over six samples at tt), mostly from the pfet mirror, and the cells' ratio to the reference by about 1%. In `signoff sim signoff/maaload.toml readpath` on commit d41c781 (extracted core, 50 samples at each corner, the stored state of the schematic column) the worst side kept 11.3 sigma (sf_cold). With the stored state of the drawn column, whose window is narrower, the CI run of commit d5b3eb2 gave 9.4 sigma on the programmed side and 10.9 on the virgin side at sf_cold, the worst corner, and read_margin read 0 of 250 wrong.
