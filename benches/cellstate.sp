@@ -149,7 +149,7 @@ xdiode_leak sense_leak sense_leak 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as
 
 .control
 save i(vsense_data) i(vsense_ref) i(vsense_leak) v(xdata.fg0) v(xdata.fg1) v(xdata.fg2) v(xdata.fg3) v(xref.fg0)
-+ v(xrow.wlr) v(vdda)
++ v(xrow.wlr) v(vdda) v(sl)
 tran 2n 3.3u
 
 * averages over the last 100 ns of each row
@@ -159,6 +159,7 @@ meas tran data_prog avg i(vsense_data) from=$&from to=$&to
 meas tran gate_prog avg v(xdata.fg0) from=$&from to=$&to
 meas tran gate_ref avg v(xref.fg0) from=$&from to=$&to
 meas tran wlr_read avg v(xrow.wlr) from=$&from to=$&to
+meas tran sl_read avg v(sl) from=$&from to=$&to
 meas tran ref_prog avg i(vsense_ref) from=$&from to=$&to
 meas tran leak_prog avg i(vsense_leak) from=$&from to=$&to
 let from = 1.39u
@@ -206,7 +207,7 @@ print margin_above margin_below margin_mv
 
 * read gate levels for the real-number model's current law
 let vdda_read = v(vdda)[0]
-print gate_prog gate_virgin gate_ref gate_prog_shift gate_virgin_shift wlr_read vdda_read
+print gate_prog gate_virgin gate_ref gate_prog_shift gate_virgin_shift wlr_read vdda_read sl_read
 
 * leakage of 15 programmed unselected cells against the smaller cell-to-reference difference
 * the last window has every row idle, so the column leaks through 16 cells

@@ -21,7 +21,7 @@ TIMING_NAMES = ["vsupply", "bias_ua", "bias_vgs_v", "resistor_ohm", "stage_ratio
                 "stage2_cap_ff", "stage1_switch_v", "stage2_switch_v", "start_logic_ns",
                 "evaluate_logic_ns", "precharge_logic_ns", "gap_ns"]
 CELL_NAMES = ["iprog_ua", "ivirgin_ua", "iref_ua", "iprog_shift_ua", "ivirgin_shift_ua", "gate_prog",
-              "gate_virgin", "gate_ref", "gate_prog_shift", "gate_virgin_shift", "wlr_read", "vdda_read"]
+              "gate_virgin", "gate_ref", "gate_prog_shift", "gate_virgin_shift", "wlr_read", "vdda_read", "sl_read"]
 MODEL_NAMES = ["start_us", "load_time_us", "bit_errors"]
 STATES = ["prog", "virgin", "ref", "prog_shift", "virgin_shift"]
 # the checkerboard of the load bench: bit 4 row + column is programmed where row + column is even
@@ -108,7 +108,9 @@ def block_runs(header, netlist, folder, offsets, temperature_c):
     cell_figures = block(CELLS, "cells", CELL_NAMES)
     phases = block(readpath.PHASES, "phases", readpath.PHASE_NAMES)
     readpath.check_phases(phases)
-    trip_ratio = sensetrip.trip(header, netlist, folder, phases, cell_figures["gate_ref"],
+    levels = {"fg_ref_read": cell_figures["gate_ref"], "wl_read": cell_figures["wlr_read"],
+              "sl_read": cell_figures["sl_read"]}
+    trip_ratio = sensetrip.trip(header, netlist, folder, phases, levels,
                                 readpath.merged_blocks(Path(netlist).read_text(), sensetrip.READ_ROWS))
 
     gates = {state: cell_figures[f"gate_{state}"] for state in STATES}

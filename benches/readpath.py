@@ -26,7 +26,8 @@ ROOT = decks.ROOT
 PHASES = ROOT / "benches/readpath_phases.sp"
 READ = ROOT / "benches/readpath.sp"
 PHASE_NAMES = ["tpre_d", "tsae_d", "tgap_d", "tper_d"]
-READ_NAMES = ["wrong_reads", "settle_slack_ns", "ratio_virgin", "ratio_programmed", "iref_ua", "fg_ref_read"]
+READ_NAMES = ["wrong_reads", "settle_slack_ns", "ratio_virgin", "ratio_programmed", "iref_ua", "fg_ref_read", "wl_read",
+              "sl_read"]
 READ_ROWS = (3, 4, 12)
 MERGED_BLOCKS = ["row_drivers", "otp_column"]
 MERGED_SUFFIX = "_merged"
@@ -169,7 +170,8 @@ def main():
         check_phases(phases)
         read = decks.figures(decks.simulate(read_deck(header, netlist, folder, phases), folder, "read"),
                              READ_NAMES)
-        trip_ratio = sensetrip.trip(header, netlist, folder, phases, read["fg_ref_read"],
+        levels = {name: read[name] for name in sensetrip.LEVELS}
+        trip_ratio = sensetrip.trip(header, netlist, folder, phases, levels,
                                     merged_blocks(Path(netlist).read_text(), sensetrip.READ_ROWS))
         window = sensetrip.window(read["ratio_programmed"], read["ratio_virgin"], trip_ratio)
     except (decks.BenchError, ValueError, OSError) as error:

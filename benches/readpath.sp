@@ -101,7 +101,7 @@ xsense sin sref pre sae 0 dout vdda 0 sense_amp
 .ic v(xother.fg12)={vdd + fg_prog}
 
 .control
-save v(vdda) v(sin) v(dout) i(vdatacolumn) i(vrefcolumn) v(xref.fg3)
+save v(vdda) v(sin) v(dout) i(vdatacolumn) i(vrefcolumn) v(xref.fg3) v(wl3) v(sl)
 let ton = 0.5u
 let tstop = ton + 9*tper_d + 50n
 tran 20n $&tstop
@@ -125,7 +125,8 @@ let wrong_reads = wrong_reads + (dout_column_programmed lt half) + (dout_row_pro
 echo "wrong_reads = $&wrong_reads"
 
 * the shifted cells of cycles 4 and 6 against the reference over the gap before their reads, and the
-* reference cell's floating gate while its row is read, for the trip search
+* reference cell's floating gate, its wordline and the selectline while its row is read, for the trip
+* search
 let gap_virgin = ton + 4*tper_d + tpre_d
 let gap_virgin_end = gap_virgin + tgap_d
 let gap_programmed = ton + 6*tper_d + tpre_d
@@ -133,12 +134,14 @@ let gap_programmed_end = gap_programmed + tgap_d
 meas tran cell_virgin avg i(vdatacolumn) from=$&gap_virgin to=$&gap_virgin_end
 meas tran ref_virgin avg i(vrefcolumn) from=$&gap_virgin to=$&gap_virgin_end
 meas tran fg_ref_read avg v(xref.fg3) from=$&gap_virgin to=$&gap_virgin_end
+meas tran wl_read avg v(wl3) from=$&gap_virgin to=$&gap_virgin_end
+meas tran sl_read avg v(sl) from=$&gap_virgin to=$&gap_virgin_end
 meas tran cell_programmed avg i(vdatacolumn) from=$&gap_programmed to=$&gap_programmed_end
 meas tran ref_programmed avg i(vrefcolumn) from=$&gap_programmed to=$&gap_programmed_end
 let ratio_virgin = cell_virgin/ref_virgin
 let ratio_programmed = cell_programmed/ref_programmed
 let iref_ua = ref_programmed*1e6
-print ratio_virgin ratio_programmed iref_ua fg_ref_read
+print ratio_virgin ratio_programmed iref_ua fg_ref_read wl_read sl_read
 
 * settling of sin after each scored row or column change, to 5 mV of its level when evaluate starts.
 * the end of evaluate is no reference: once dout has resolved, the decision pulls sin by up to 7 mV

@@ -11,6 +11,9 @@ NAMES = ["reads", "bracketed", "trip_ratio"]
 # the deck reads row 3 alone, so every other row of the row drivers and the columns is merged
 READ_ROWS = (3,)
 COLUMNS = ["xdata", "xref", "xother"]
+# levels of a read of row 3 that the deck holds: the reference cell's floating gate, the wordline and the
+# selectline
+LEVELS = ["fg_ref_read", "wl_read", "sl_read"]
 
 
 def unset_gates(text, merged):
@@ -20,9 +23,12 @@ def unset_gates(text, merged):
     return [f"{column}.{gate}" for column in COLUMNS for gate in gates if f"v({column}.{gate})" not in text]
 
 
-def trip(header, netlist, folder, phases, fg_ref_read, merged):
+def trip(header, netlist, folder, phases, levels, merged):
     """The cell-to-reference ratio at which the decision turns; merged holds the blocks with idle rows merged."""
-    text = decks.deck(DECK, header, netlist, folder, params={**phases, "fg_ref_read": fg_ref_read}, lets=phases)
+    missing = [name for name in LEVELS if name not in levels]
+    if missing:
+        raise decks.BenchError(f"the trip deck needs the read's {', '.join(missing)}")
+    text = decks.deck(DECK, header, netlist, folder, params={**phases, **levels}, lets=phases)
     unset = unset_gates(text, merged)
     if unset:
         raise decks.BenchError(f"the trip deck sets no floating-gate level on {', '.join(unset)}")

@@ -1,8 +1,8 @@
 sensetrip, the sense amplifier's trip at the operating point of a read in the macro
 .include $ROOT/tests/cases/stored_state.inc
 
-* the derated phases and the reference cell's floating-gate level during a read of its row come from
-* the read-path bench's runs (benches/readpath.py)
+* the derated phases and the levels of a read of row 3 come from the read-path bench's runs
+* (benches/readpath.py)
 .param edge=2n tread=5n ratio=1
 
 vdda vdda 0 {vdd}
@@ -10,17 +10,18 @@ vdda vdda 0 {vdd}
 .include $ROOT/benches/bias_standin.inc
 
 * phases
-* the row drivers stay in evaluate with row 3 selected and their sae low, so that wlx stays on wlr, the
-* operating point is defined and the wordline sits at the read level. the sense amplifier starts at the
-* end of a precharge
-vprerows prerows 0 0
+* the sense amplifier starts at the end of a precharge
 vpre pre_s 0 pwl(0 {vdd} {tread} {vdd} {tread+edge} 0)
 rpre pre_s pre 1k
 vsae sae_s 0 pulse(0 {vdd} {tread+tgap_d} {edge} {edge} {tsae_d-edge} 1)
 rsae sae_s sae 1k
-vrow3 row3 0 {vdd}
-xrows 0 0 0 row3 0 0 0 0 0 0 0 0 0 0 0 0 vdda prerows 0 vbn
-+ wlidle wlidle wlidle wl3 wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle wlidle sl vdda 0 row_drivers_merged
+
+* rows
+* row 3's wordline and the selectline held where the read-path run measured them in evaluate, when the
+* row drivers' wlx sits on wlr and nothing on them moves. every other wordline is deselected at vdda
+vwl3 wl3 0 {wl_read}
+vsl sl 0 {sl_read}
+vwlidle wlidle 0 {vdd}
 
 * columns
 * column 0 holds no conducting cell on row 3, and its bitline takes a copy of the reference column's
@@ -40,9 +41,6 @@ xsense sin sref pre sae 0 dout vdda 0 sense_amp
 .ic v(xdata.fg0)={vdd + fg_virgin} v(xdata.fg3)={vdd + 0.3}
 .ic v(xref.fg0)={vdd + fg_ref} v(xref.fg3)={fg_ref_read}
 .ic v(xother.fg0)={vdd + fg_virgin} v(xother.fg3)={vdd + fg_prog}
-* the row drivers' latch that lets the fine switch close starts cleared, as a precharge leaves it.
-* with pre and sae both low the operating point could take either state
-.ic v(xrows.evaluated)=0 v(xrows.evaluatedb)={vdd}
 
 .control
 save v(vdda) v(dout)

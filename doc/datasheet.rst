@@ -214,7 +214,7 @@ The reference cell is the cell of the same row in a fifth column, the same drawn
 
 The margin is judged on shifted cells: programmed cells at half and virgin cells at twice their typical read current, with the floating-gate offsets found at tt and kept at every corner. At tt the shifted cells read 0.999 uA and 0.400 uA against the reference's 0.724 uA (cellstate, run d5b3eb2, tt, extracted core). Referred to the floating gate, the nearer shifted cell sits 43.0 mV from the reference at tt and 33.3 mV at sf_cold, against at least 16 mV (row gate_margin, extracted core).
 
-The sense amplifier mirrors the cell current against 0.69 of the reference current (a pfet mirror of 2.4/7 on a 3.5/7 diode) onto a decision node precharged to vdda, so a programmed cell must exceed that copy by a small current to pull the node through the inverter's threshold within evaluate. The ratio sets the trip at the log-centre of the read window, the square root of the shifted cells' ratios to the reference, where the nearer of the two margins is widest. The trip is searched after every read-path run, at the phases of that run's own timing unit and against the reference cell of the drawn column at the floating-gate level that the run read, with the row drivers, the bitlines and the column mux of the macro: the data bitline carries a copy of the reference column's current, and the copy's ratio is bisected to 0.5% in one ngspice run, which keeps a mismatch sample's draw. A margin is the natural log of the ratio between the trip and a shifted cell. The row sense_trip allows the trip's distance from the centre to reach at most half of the distance from the centre to either shifted cell, which leaves the other half for mismatch.
+The sense amplifier mirrors the cell current against 0.69 of the reference current (a pfet mirror of 2.4/7 on a 3.5/7 diode) onto a decision node precharged to vdda, so a programmed cell must exceed that copy by a small current to pull the node through the inverter's threshold within evaluate. The ratio sets the trip at the log-centre of the read window, the square root of the shifted cells' ratios to the reference, where the nearer of the two margins is widest. The trip is searched after every read-path run, at the phases of that run's own timing unit and against the reference cell of the drawn column, with its floating gate, its wordline and the selectline at the levels that the run read in evaluate, and with the bitlines and the column mux of the macro: the data bitline carries a copy of the reference column's current, and the copy's ratio is bisected to 0.5% in one ngspice run, which keeps a mismatch sample's draw. A margin is the natural log of the ratio between the trip and a shifted cell. The row sense_trip allows the trip's distance from the centre to reach at most half of the distance from the centre to either shifted cell, which leaves the other half for mismatch.
 
 Mismatch is judged by the readpath bench, which reads one data column against the reference column through the row drivers, the column mux and the sense amplifier, with the worst neighbour pattern and with the phases of its own timing unit at the same corner and sample, shortened by the resistor's temperature law where that shortens them. It reads a shifted virgin cell as the first bit after rd_en, with its column selected through reset as the sequencer holds it, the same cell again after three periods of a programmed neighbour, and then a shifted programmed cell after a virgin neighbour. Across two row changes it reads a shifted virgin cell after a programmed one and a shifted programmed cell after a virgin one, each on the column read before it, so that the sense input steps the whole way. Rows and columns change 1.5 ns after pre rises, as the array's selects follow pre in the load bench. The timing unit, the idle rows of the row drivers and of every column stand in as their bias branch and as merged rows, each of which moves sin, sref and wlr by less than 0.06 mV at ff_hot against the whole blocks (note Cost of a read-path sample). With 50 fixed-seed mismatch samples at each of the five corners it made no wrong read in 250 samples (row read_margin, run d5b3eb2, extracted core). The device areas that set the mismatch are 8 um2 for the floating-gate device, 32 um2 for each NMOS sense diode and mirror, 24.5 um2 for the PMOS reference diode and 16.8 um2 for its output. The NMOS sense devices run at 1.7 to 1.8 times the floating-gate device's gm/ID, to hold the sense input at 0.60 to 0.71 V, and are sized so that each one's mismatch, referred to the floating gate, is about 1.1 mV.
 

@@ -166,7 +166,7 @@ The release that ended in SIGNOFF PASS on both configurations was read by one re
    * - C16
      - The trip bench ran every corner with the phases of tt and a fixed 0.72 uA reference current. At ff_hot the evaluate phase is about 190 ns and the reference current about 0.95 uA, so the trip row, the model's trip ratio and the mirror fault's catch were measured at an operating point the macro never reads at.
      - trip row and model parameter off at the fast corners
-     - The trip is searched after each read-path run, at the phases of that run's own timing unit, against the reference cell of the drawn column held at the floating-gate level that the run read, with the row drivers, the bitlines and the column mux of the macro. The bisection runs in one ngspice run and keeps a mismatch sample's draw. The model's block runs take their trip ratio from the same search.
+     - The trip is searched after each read-path run, at the phases of that run's own timing unit, against the reference cell of the drawn column, with its floating gate, its wordline and the selectline held at the levels that the run read in evaluate, and with the bitlines and the column mux of the macro. The bisection runs in one ngspice run and keeps a mismatch sample's draw. The model's block runs take their trip ratio from the same search.
      - ``readpath.trip_ratio`` at every corner and sample, the model's ``trip_ratio`` in the load bench
    * - C17
      - wordline_settle held wlr's settling after a row change to a fixed 125 ns, while the read needs it inside the same condition's precharge shortened by the resistor's temperature law. At slow process, 1.5 V and 105 C with the resistors high wlr settled 257 ns after a row change against a simulated precharge of 269 ns, about 224 ns with the law.

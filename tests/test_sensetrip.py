@@ -36,7 +36,8 @@ def test_trip_outside_the_bracket_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(decks, "simulate", lambda *args: "reads = 8\nbracketed = 0\ntrip_ratio = 1.7972\n")
     phases = {"tpre_d": 2.1e-7, "tsae_d": 2.6e-7, "tgap_d": 2.0e-8, "tper_d": 5.1e-7}
     with pytest.raises(decks.BenchError, match="outside the bisection's bracket"):
-        sensetrip.trip(tmp_path / "header.spice", netlist, tmp_path, phases, 0.59, "")
+        sensetrip.trip(tmp_path / "header.spice", netlist, tmp_path, phases,
+                       {"fg_ref_read": 0.59, "wl_read": 0.74, "sl_read": 1.8}, "")
 
 
 def test_every_merged_floating_gate_needs_a_level():
@@ -44,3 +45,10 @@ def test_every_merged_floating_gate_needs_a_level():
     text = ".ic v(xdata.fg0)=1 v(xdata.fg3)=1 v(xref.fg0)=1 v(xref.fg3)=1 v(xother.fg0)=1\n"
     assert sensetrip.unset_gates(text, merged) == ["xother.fg3"]
     assert sensetrip.unset_gates(text + ".ic v(xother.fg3)=1\n", merged) == []
+
+
+def test_trip_needs_every_level_of_the_read(tmp_path):
+    phases = {"tpre_d": 2.1e-7, "tsae_d": 2.6e-7, "tgap_d": 2.0e-8, "tper_d": 5.1e-7}
+    with pytest.raises(decks.BenchError, match="sl_read"):
+        sensetrip.trip(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, phases,
+                       {"fg_ref_read": 0.59, "wl_read": 0.74}, "")

@@ -8,7 +8,7 @@ The bench that measured the trip ran every corner with the phases of tt and a fi
 
 ## Fix
 
-The trip is now searched at the operating point of a read. The read-path bench measures its own timing unit's phases, reads the shifted cells against the reference cell through the row drivers, the column mux and the sense amplifier, and notes the reference cell's floating-gate level during its read. benches/sensetrip.sp then starts the sense amplifier at the end of a precharge with row 3 selected and that reference cell at its read level, drives the data bitline with a copy of the reference column's current through a current-controlled source, and bisects the copy's ratio from 0.55 to 1.8 down to 0.5% (eight reads). The reads change only the source's gain with `alter`, so the circuit is loaded once and a mismatch sample keeps its draw. Each read takes about 0.19 s of one core, the whole search about 2 s.
+The trip is now searched at the operating point of a read. The read-path bench measures its own timing unit's phases, reads the shifted cells against the reference cell through the row drivers, the column mux and the sense amplifier, and notes the reference cell's floating gate, its wordline and the selectline in the gap before a read of its row. benches/sensetrip.sp then starts the sense amplifier at the end of a precharge with those three levels held, drives the data bitline with a copy of the reference column's current through a current-controlled source, and bisects the copy's ratio from 0.55 to 1.8 down to 0.5% (eight reads). The reads change only the source's gain with `alter`, so the circuit is loaded once and a mismatch sample keeps its draw. With the row drivers themselves in the deck, held in evaluate, a search took 3.5 s of one core at tt; with the wordline and selectline held by sources at the measured levels it takes 1.5 s and gives the same trip at all five corners (readpath without mismatch, both decks on the same machine one after the other).
 
 The mirror's output device moved from 3.5/7 to 2.4/7 against its 3.5/7 diode. Trips over the output width (readpath and the earlier stand-alone trip deck, commit d41c781 and before, extracted sense_amp, no mismatch):
 
