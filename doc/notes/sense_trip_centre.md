@@ -27,10 +27,10 @@ The trip deck starts each read from an operating point with its row already sele
 
 | seen | cause | fix |
 |---|---|---|
-| reference current of 1 nA, trip at the top of the bracket | the operating point was taken in a precharge, where the gates of the coarse rail's sinks float, so wlx sat at 1.25 V | the row drivers stay in evaluate with wlx on wlr, and only the sense amplifier starts in a precharge |
+| reference current of 1 nA, trip at the top of the bracket | the operating point was taken in a precharge, where the gates of the coarse rail's sinks float, so wlx sat at 1.25 V | the row drivers were held in evaluate with wlx on wlr, and only the sense amplifier starts in a precharge. The row drivers have since left the deck for sources at the read's levels |
 | reference current of 0.17 nA with the wordline at the read level | the floating gates' initial conditions are idle levels, and an operating point with the row selected holds them there, out of reach of the wordline's coupling | the read-path run measures the reference cell's floating gate while its row is read, and the trip deck starts it there |
 | trip at 0.997 where the same circuit gave 0.909 | the merged columns keep row 12 apart, and its floating gates had no initial condition, so the operating point put them anywhere and their cells conducted | every row but the one read is merged, and the bench fails when a floating gate of a merged column has no initial condition |
-| no trip inside the bracket at two corners | the row drivers' latch that lets the fine switch close has two states with pre and sae both low | the deck starts the latch cleared, as a precharge leaves it |
+| no trip inside the bracket at two corners | the row drivers' latch that lets the fine switch close has two states with pre and sae both low | the deck started the latch cleared, as a precharge leaves it, until the row drivers left the deck |
 
 ## Fault
 
