@@ -21,4 +21,4 @@ The sequencer's SDC gives the row outputs a minimum output delay of -0.8 ns, so 
 
 A load of the checkerboard at tt (load bench, schematic row drivers and column mux, extracted read core) read the word with no bit error and no co-simulation fault, in 37.48 us, with the rows 1.46 ns after pre (select_lag_ns). It drew 7.47 uA from vdda, 0.60 uA more than the 6.87 uA before these changes.
 
-Most of the extra current is the new switch logic. In a deck of the row drivers alone at tt (schematic, bias stand-in, 592 ns period, row 0 and row 1 in turn, each pfet source of the logic on a supply of its own), the row drivers draw 0.41 uA more than the previous circuit. The two slow stages take 0.21 uA, almost all of it the charge of their l=4 gates and w=2 l=2 loads, twice a period. The three-input gates of fineb and coarseb take 0.16 uA and the latch and the fast inverters 0.08 uA. A slower stage with a smaller load needs longer devices, whose gates then carry the charge that the load gave up, so the stage was kept. After done the lvt coarse nfet stands between wlx at vdda and wlc parked at vssa with its gate at vssa, and its subthreshold leakage raises the standby current at ff_hot from 14.1 to 24.5 nA, against the stretch limit of 1 uA (load bench, CI run of commit aa85456, extracted core). At tt standby stays at 2.4 nA.
+Most of the extra current is the new switch logic. In a deck of the row drivers alone at tt (schematic, bias stand-in, 592 ns period, row 0 and row 1 in turn, each pfet source of the logic on a supply of its own), the row drivers draw 0.41 uA more than the previous circuit. The two slow stages take 0.21 uA, almost all of it the charge of their l=4 gates and w=2 l=2 loads, twice a period. The three-input gates of fineb and coarseb take 0.16 uA and the latch and the fast inverters 0.08 uA. A smaller load was not tried, because the longer devices that would keep the stage's delay carry about the same gate charge. After done the lvt coarse nfet stands between wlx at vdda and wlc parked at vssa with its gate at vssa, and its subthreshold leakage raises the standby current at ff_hot from 14.1 to 24.5 nA, against the stretch limit of 1 uA (load bench, CI run of commit aa85456, extracted core). At tt standby stays at 2.4 nA.
