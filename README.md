@@ -2,7 +2,7 @@
 
 maaload is a self-timed OTP trim loader for the 1.8 V domain of a SKY130 power-management chip. At power-up it reads a 64-bit calibration word from single-poly PMOS OTP cells and hands it to the chip's reference, oscillator and current-limit trims, with no clock from outside. Each bit compares the selected cell with the reference cell of its row, whose floating gate sits midway between the programmed and virgin states. A timing unit of its own, an SR latch closed through two current-starved delay stages, gives each bit one precharge and one evaluate phase and stops after bit 63.
 
-This release centres the sense amplifier's trip in the read window and gives the read margin in sigma, sets the stored state on the drawn column, and keeps the two switches of the shared wordline node apart. The reference mirror copies 0.69 of the reference current, which puts the trip at 0.85 to 0.92 of the reference on a window centre of 0.86 to 0.87 at every corner. The read-path bench searches the trip after each of its runs, at the phases of its own timing unit and against the drawn reference cell, and over its 50 mismatch samples at each corner the nearer side keeps at least 9.4 sigma of margin. `make cases` characterises the stored state on the extracted column, where the programmed cell reads ten times the virgin one at tt. The coarse and fine switches of the wordline node never close together, the fine one opening when sae falls, so a row may change with pre's edge, and the read-level rail settles inside the derated precharge at every corner and crossing. The read-path bench also reads the first cell of a new row after a change of data, both ways.
+This release centres the sense amplifier's trip in the read window and gives the read margin in sigma, sets the stored state on the drawn column, and keeps the two switches of the shared wordline node apart. The reference mirror copies 0.69 of the reference current, which puts the trip at 0.85 to 0.92 of the reference on a window centre of 0.86 to 0.87 at every corner. The read-path bench searches the trip after each of its runs, at the phases of its own timing unit and against the drawn reference cell, and over its 50 mismatch samples at each corner the nearer side keeps at least 8.7 sigma of margin. `make cases` characterises the stored state on the extracted column, where the programmed cell reads ten times the virgin one at tt. The coarse and fine switches of the wordline node never close together, the fine one opening when sae falls, so a row may change with pre's edge, and the read-level rail settles inside the derated precharge at every corner and crossing. The read-path bench also reads the first cell of a new row after a change of data, both ways.
 
 The macro is SPICE on the kit's devices. The sense amplifier, the timing unit and the OTP column are drawn by short Magic scripts with the kit's device generators, clean in Magic's and KLayout's DRC and matched by netgen, and every whole-circuit row is judged on their extracted netlists. The sequencer is SystemVerilog that runs inside ngspice through d_cosim and Verilator, and its model, its own testbench, its OpenROAD flow and the datasheet (doc/datasheet.rst) are described there. The row drivers share one wordline node. The read-level rail lets go of it when evaluate ends and takes it back only after the coarse rail has let go after pre falls, so a row that changes with pre's edge never reaches the read level, and the timing unit's latch pulses last until their stage has recovered, so no simulator step can lose them.
 
@@ -40,7 +40,7 @@ The macro is SPICE on the kit's devices. The sense amplifier, the timing unit an
 
 ## Results
 
-Figures come from the `signoff run` of both configurations that CI made of commit d5b3eb2 on 2026-12-22 (`.ci/run` on a clean clone), whose circuits and benches this release keeps; both ended in SIGNOFF PASS. The worst corner and word are named. "Extracted" means the three drawn cells from their extracted netlists (capacitance only) and nothing else in the circuit; "extracted core" means the drawn sense amplifier, timing unit and OTP column extracted, with the row drivers, the column mux and the kit buffers as schematics. Words are those of the load bench: 0 the checkerboard, 1 its inverse, 2 every data cell programmed. Mismatch rows use 50 fixed-seed samples at each of the five corners.
+Figures come from the `signoff run` of both configurations that CI made of commit 38408ab on 2026-12-22 (`.ci/run` on a clean clone), whose circuits and benches this release keeps; both ended in SIGNOFF PASS. The worst corner and word are named. "Extracted" means the three drawn cells from their extracted netlists (capacitance only) and nothing else in the circuit; "extracted core" means the drawn sense amplifier, timing unit and OTP column extracted, with the row drivers, the column mux and the kit buffers as schematics. Words are those of the load bench: 0 the checkerboard, 1 its inverse, 2 every data cell programmed. Mismatch rows use 50 fixed-seed samples at each of the five corners.
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
@@ -55,8 +55,8 @@ Figures come from the `signoff run` of both configurations that CI made of commi
 | standby current, hot (standby_current_hot, stretch) | 1 uA | 24.5 nA | ff_hot | extracted core | met |
 | mismatch reads, shifted cells (read_margin) | 0 wrong | 0 of 250 | every sample | extracted core | met |
 | trip of the sense amplifier from the read window's log-centre, share of the half window (sense_trip) | at most 50% | 10.2% | ff_hot | extracted core | met |
-| read margin, programmed side, spread over mean over 50 samples (margin_sigma_programmed) | at most 1/7 (7 sigma) | 0.106 (9.4 sigma) | sf_cold | extracted core | met |
-| read margin, virgin side, spread over mean over 50 samples (margin_sigma_virgin) | at most 1/7 (7 sigma) | 0.092 (10.9 sigma) | sf_cold | extracted core | met |
+| read margin, programmed side, spread over mean over 50 samples (margin_sigma_programmed) | at most 1/7 (7 sigma) | 0.099 (10.1 sigma) | sf_cold | extracted core | met |
+| read margin, virgin side, spread over mean over 50 samples (margin_sigma_virgin) | at most 1/7 (7 sigma) | 0.115 (8.7 sigma) | ss_cold | extracted core | met |
 | drawn sense amplifier decides shifted cells (core_read) | 0 wrong | 0 | every corner | extracted | met |
 | drawn timing unit starts after reset (core_start) | 2 us | 0.496 us | ss_cold | extracted | met |
 | shifted cells of the drawn column against the reference (core_column) | at least 0 | 33.3 mV | sf_cold | extracted | met |
@@ -115,17 +115,19 @@ The logic bench runs the model with its parameters at tt under Verilator, for th
 
 ### Run time
 
-| run | CPU time | time points | Newton iterations | aim |
-|---|---|---|---|---|
-| one load, tt, this release | 4.25 min | 13,923 accepted, 5,612 rejected | 108,553 | |
-| one load, tt, commit f08cc22, beside it | 3.89 min | 12,862 accepted, 5,175 rejected | 102,380 | |
-| one readpath sample, tt, this release against commit 984c8ad | 3.2 to 4.2 s against 7.7 to 10.4 s, 38 to 49% | | 2,913 in the read | at most 58% of before, met |
-| the sequencer's flow, its leakage report included | 1.7 min of the run | | | |
-| CI, whole, this release (commit cbde696) | 82.9 core-min (81.3 user, 1.6 system), 13.1 min wall | | | |
-| CI, whole, commit f08cc22, run just before it | 106.0 core-min (103.8 user, 2.2 system), 16.3 min wall | | | |
-| this release against f08cc22 | 78.2% | | | 60%, missed |
+| run | CPU time of one core | aim |
+|---|---|---|
+| one load, tt, commit d5b3eb2 | 6.09 min | |
+| one load, tt, commit 8a3a49b, beside it | 5.28 min | |
+| one readpath sample, tt, commit d5b3eb2: phases, read, trip search with the row drivers in its deck | 1.0, 3.9 and 3.5 s | |
+| the same, commit 8a3a49b: phases and read | 1.2 and 2.5 s | |
+| the trip search with the wordline and selectline held at the read's levels (this release) | 1.5 s, about 6.4 core-minutes over the 255 readpath runs | at most 10 core-minutes for the margin in sigma, met |
+| CI, whole, commit d5b3eb2 | 156.6 core-min (153.8 user, 2.8 system), 22.3 min wall | |
+| CI, whole, commit 8a3a49b, run just after it | 106.3 core-min (104.4 user, 1.9 system), 16.1 min wall | |
+| CI, whole, commit aa85456 (the circuits of d5b3eb2), an earlier run | 120.7 core-min (118.1 user, 2.5 system), 17.7 min wall | |
+| CI, whole, commit 38408ab, this release's circuits and benches, after the two above | 126.1 core-min (123.8 user, 2.4 system), 18.3 min wall | |
 
-All on one 8-core machine (nproc 8), one run after the other. The loads are ngspice 45 runs with `rusage` of the decks that the two CI runs wrote, run side by side; the readpath samples are the tt decks of `signoff sim` runs of commits 984c8ad and bb444ff, in five pairs. The CI runs are `.ci/run` on clean clones under `/usr/bin/time`. In the run of cbde696 the eleven loads of the load bench took 58.8 minutes by the times of their run folders with every core busy, the 255 readpath runs 14.3 and everything else about 10; in the run of f08cc22 the ten loads took 42.7, the model bench's five runs 21.3 and readpath 32.5. The same CI of f08cc22 took 320 to 347 core-minutes on the machines of the earlier runs, 3.0 to 3.3 times as much as here, so this release would need about 250 to 270 core-minutes there, over the 200 that CI allows, and about 130 minutes on 2 cores of such a machine, over the 120 allowed. signoff/pending lists it (ci_time), with what was tried.
+All on one 8-core machine (nproc 8). The loads and readpath decks are those that the CI runs wrote, rerun with ngspice under `/usr/bin/time`, old and new side by side; the CI runs are `.ci/run` on clean clones under `/usr/bin/time`. Runs of one commit spread by about 25% on this machine, so only a pair run one after the other compares two commits. Each load got 15% dearer with the row drivers' logic that keeps the two switches of wlx apart, and each readpath sample's read pass by about 1.4 s, with two more periods for the row changes. The CI of commit f08cc22 took 320 to 347 core-minutes on the machines of the earlier runs, so this release stays over the 200 that CI allows there. signoff/pending lists it (ci_time, load_run_time), with what was tried.
 
 ## Use
 

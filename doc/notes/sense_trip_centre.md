@@ -38,4 +38,4 @@ The planted mirror fault of the 1:1 design (output 1.36 times too wide) moves a 
 
 ## Margin in sigma
 
-Each sample of readpath prints both margins, and the rows margin_sigma_programmed and margin_sigma_virgin take their spread over mean across the 50 samples of each corner. The trip alone spreads by about 3% (0.872 to 0.943 over six samples at tt), mostly from the pfet mirror, and the cells' ratio to the reference by about 1%. In `signoff sim signoff/maaload.toml readpath` on commit d41c781 (extracted core, 50 samples at each corner, the stored state of the schematic column) the worst side kept 11.3 sigma (sf_cold). With the stored state of the drawn column, whose window is narrower, the CI run of commit d5b3eb2 gave 9.4 sigma on the programmed side and 10.9 on the virgin side at sf_cold, the worst corner, and read_margin read 0 of 250 wrong.
+Each sample of readpath prints both margins, and the rows margin_sigma_programmed and margin_sigma_virgin take their spread over mean across the 50 samples of each corner. The trip alone spreads by about 3% (0.872 to 0.943 over six samples at tt), mostly from the pfet mirror, and the cells' ratio to the reference by about 1%. In `signoff sim signoff/maaload.toml readpath` on commit d41c781 (extracted core, 50 samples at each corner, the stored state of the schematic column) the worst side kept 11.3 sigma (sf_cold). With the stored state of the drawn column, whose window is narrower, the CI run of commit d5b3eb2, whose trip deck still held the row drivers, gave at least 9.4 sigma on either side (programmed, sf_cold). The CI run of commit 38408ab, with the wordline and selectline held by sources, gave at least 8.7 sigma (virgin, ss_cold) and 10.1 on the programmed side (sf_cold). The deck change moves the order of the mismatch draws, so the two runs are different sets of 50 samples a corner, and a spread taken over 50 samples is itself uncertain by about 10%. read_margin read 0 of 250 wrong in both.
