@@ -59,10 +59,11 @@ def _project_lines(path, seen):
     return lines
 
 
-def deck(template, header, netlist, folder, params=None, lets=None):
-    """The template after its title line with signoff's header and netlists, the schematic of each block
-    that they leave out, the kit buffer where the circuit uses it, and the template's own project
-    includes inlined. params become a .param line, lets the first lines of the control section."""
+def deck(template, header, netlist, folder, params=None, lets=None, blocks=""):
+    """The template after its title line with signoff's header and netlists, blocks of the caller's own
+    right after them, the schematic of each block that they leave out, the kit buffer where the circuit
+    uses it, and the template's own project includes inlined. params become a .param line, lets the first
+    lines of the control section."""
     template = Path(template)
     lines = template.read_text().replace("$ROOT", str(ROOT)).splitlines()
     if not lines or lines[0].startswith(".") or not lines[0].strip():
@@ -72,6 +73,8 @@ def deck(template, header, netlist, folder, params=None, lets=None):
     # comment lines may name a block, such as a generated include's run, without using it
     circuit = "\n".join(line for line in body if not line.lstrip().startswith("*"))
     top = [lines[0], f".include {header}", f".include {netlist}"]
+    if blocks:
+        top.append(blocks.rstrip("\n"))
     top += [f".include {CELLS / (name + '.spice')}" for name in BLOCKS
             if not defines(netlist_text, name) and re.search(rf"\b{name}\b", circuit)]
     if re.search(rf"\b{BUFFER}\b", circuit) and not defines(netlist_text, BUFFER):

@@ -106,8 +106,7 @@ def block_runs(header, netlist, folder, offsets, temperature_c):
 
     timing = block(TIMING, "timing", TIMING_NAMES)
     cell_figures = block(CELLS, "cells", CELL_NAMES)
-    phases = block(readpath.PHASES, "phases", readpath.PHASE_NAMES)
-    readpath.check_phases(phases)
+    phases = readpath.phase_pass(header, netlist, folder)
     levels = {"fg_ref_read": cell_figures["gate_ref"], "wl_read": cell_figures["wlr_read"],
               "sl_read": cell_figures["sl_read"]}
     trip_ratio = sensetrip.trip(header, netlist, folder, phases, levels,

@@ -154,20 +154,23 @@ def merged_blocks(netlist_text, read_rows=READ_ROWS):
 
 
 def read_deck(header, netlist, folder, phases):
-    text = decks.deck(READ, header, netlist, folder, params=phases, lets=phases)
-    anchor = f".include {netlist}\n"
-    if anchor not in text:
-        raise decks.BenchError("the read deck does not include the netlist")
-    return text.replace(anchor, anchor + merged_blocks(Path(netlist).read_text()), 1)
+    return decks.deck(READ, header, netlist, folder, params=phases, lets=phases,
+                      blocks=merged_blocks(Path(netlist).read_text()))
+
+
+def phase_pass(header, netlist, folder):
+    """The derated phases of the bench's own timing unit, from the phase deck."""
+    phases = decks.figures(decks.simulate(decks.deck(PHASES, header, netlist, folder), folder, "phases"),
+                           PHASE_NAMES)
+    check_phases(phases)
+    return phases
 
 
 def main():
     try:
         settings = decks.signoff_environment("header", "netlist", "dir")
         header, netlist, folder = settings["header"], settings["netlist"], Path(settings["dir"])
-        phases = decks.figures(decks.simulate(decks.deck(PHASES, header, netlist, folder), folder, "phases"),
-                               PHASE_NAMES)
-        check_phases(phases)
+        phases = phase_pass(header, netlist, folder)
         read = decks.figures(decks.simulate(read_deck(header, netlist, folder, phases), folder, "read"),
                              READ_NAMES)
         levels = {name: read[name] for name in sensetrip.LEVELS}

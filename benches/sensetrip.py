@@ -28,14 +28,11 @@ def trip(header, netlist, folder, phases, levels, merged):
     missing = [name for name in LEVELS if name not in levels]
     if missing:
         raise decks.BenchError(f"the trip deck needs the read's {', '.join(missing)}")
-    text = decks.deck(DECK, header, netlist, folder, params={**phases, **levels}, lets=phases)
+    text = decks.deck(DECK, header, netlist, folder, params={**phases, **levels}, lets=phases, blocks=merged)
     unset = unset_gates(text, merged)
     if unset:
         raise decks.BenchError(f"the trip deck sets no floating-gate level on {', '.join(unset)}")
-    anchor = f".include {netlist}\n"
-    if anchor not in text:
-        raise decks.BenchError("the trip deck does not include the netlist")
-    found = decks.figures(decks.simulate(text.replace(anchor, anchor + merged, 1), Path(folder), "trip"), NAMES)
+    found = decks.figures(decks.simulate(text, Path(folder), "trip"), NAMES)
     if found["bracketed"] != 1:
         raise decks.BenchError(f"the trip lies outside the bisection's bracket (last ratio {found['trip_ratio']:.4g})")
     return found["trip_ratio"]

@@ -29,9 +29,7 @@ def main():
     try:
         settings = decks.signoff_environment("header", "netlist", "dir")
         header, netlist, folder = settings["header"], settings["netlist"], Path(settings["dir"])
-        phases = decks.figures(decks.simulate(decks.deck(readpath.PHASES, header, netlist, folder), folder,
-                                              "phases"), readpath.PHASE_NAMES)
-        readpath.check_phases(phases)
+        phases = readpath.phase_pass(header, netlist, folder)
         timing = {"tpre": bench_precharge(phases), "tpre_d": phases["tpre_d"], "tgap": phases["tgap_d"]}
         rows = decks.figures(decks.simulate(decks.deck(ROWS, header, netlist, folder, params=timing, lets=timing),
                                             folder, "rows"), FIGURES)

@@ -126,3 +126,12 @@ def test_signoff_environment(monkeypatch):
     assert decks.signoff_environment("dir") == {"dir": "/run"}
     with pytest.raises(decks.BenchError, match="SIGNOFF_HEADER"):
         decks.signoff_environment("dir", "header")
+
+
+def test_caller_blocks_follow_the_netlist(template, tmp_path, kit):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sense_amp a\n.ends\n")
+    blocks = ".subckt otp_column_merged bl\n.ends otp_column_merged\n"
+    lines = decks.deck(template, "/run/header.spice", netlist, tmp_path, blocks=blocks).splitlines()
+    assert lines[2:5] == [f".include {netlist}", ".subckt otp_column_merged bl", ".ends otp_column_merged"]
+    assert lines[5] == f".include {decks.CELLS / 'row_drivers.spice'}"
